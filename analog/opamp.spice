@@ -8,7 +8,8 @@ xen IB EN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=
 xpb IB IB VDD VDD sky130_fd_pr__pfet_01v8 w=12 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58
 
 * tail source, 10 uA
-xpt TAIL IB VDD VDD sky130_fd_pr__pfet_01v8 w=12 l=2 m=2 ad=3.48 as=3.48 pd=24.58 ps=24.58
+* Each m= carries an equal mult=, which the kit's mismatch reads; m alone shares one draw.
+xpt TAIL IB VDD VDD sky130_fd_pr__pfet_01v8 w=12 l=2 m=2 mult=2 ad=3.48 as=3.48 pd=24.58 ps=24.58
 
 * input pair, low-Vt and wide to stay in weak inversion at VCM = 0.7 V, 90 um2 each for offset
 * Bodies are tied to the tail so that the pair keeps its headroom at 1.75 V.
@@ -20,8 +21,8 @@ xna N1 N1 VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16
 xnb N2 N1 VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * second stage, 20 uA; four load units keep the systematic offset near zero
-xno OUT N2 VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=2 m=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xpo OUT IB VDD VDD sky130_fd_pr__pfet_01v8 w=12 l=2 m=4 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xno OUT N2 VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=2 m=4 mult=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xpo OUT IB VDD VDD sky130_fd_pr__pfet_01v8 w=12 l=2 m=4 mult=4 ad=3.48 as=3.48 pd=24.58 ps=24.58
 
 * Miller compensation, 0.65 pF for a GBW near 15 MHz
 * The nulling resistor, about 5 kohm, sits a little above 1/gm of the second stage.

@@ -3,7 +3,8 @@
 
 * PMOS diode, wide and deep in subthreshold
 * 24 x 20 um at L 0.35 um passes about 2 uA at Vsg = 0.7 V, 27 C
-xp VREF VS VS VREF sky130_fd_pr__pfet_01v8 w=20 l=0.35 m=24 ad=5.8 as=5.8 pd=40.58 ps=40.58
+* Give mult with m: the kit scales mismatch by mult only, so m alone makes 24 fingers share one draw.
+xp VREF VS VS VREF sky130_fd_pr__pfet_01v8 w=20 l=0.35 m=24 mult=24 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
 * NMOS diode, low-Vt part
 * Its current rises steeply with VS, which bows VS upward at the cold end.
