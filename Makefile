@@ -5,8 +5,10 @@ BUILD := build
 PYTHON ?= python3
 CORNERS := tt ss_cold ff_hot
 BLOCK_BENCHES := sensor chain dac dac_temp switch mirror ring
+DRAWN := sensor mirror ring buffer
+PDK_ROOT ?= /opt/pdk
 
-.PHONY: all test pytest logic synth signoff pending blocks clean
+.PHONY: all test pytest logic synth signoff pending blocks layout picture drawn clean
 
 # Run the whole circuit at tt and show the trimmed clock
 all:
@@ -51,6 +53,23 @@ blocks:
 	  signoff sim $(CONFIG) $$bench --corner $$corner > $(BUILD)/blocks/$$bench.$$corner.log || exit 1; \
 	  grep -E "^$$bench " $(BUILD)/blocks/$$bench.$$corner.log; \
 	done; done
+
+# Draw the core in Magic: build/layout holds each cell, its devices and the core's GDS
+layout:
+	@echo "make: layout of the drawn core"
+	@rm -rf $(BUILD)/layout && mkdir -p $(BUILD)/layout
+	cd $(BUILD)/layout && magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc ../../layout/core.tcl < /dev/null > magic.log 2>&1
+	@if grep -q -E '^Error|error' $(BUILD)/layout/magic.log || [ ! -f $(BUILD)/layout/moltro_core.gds ]; then \
+	  grep -E 'rror' $(BUILD)/layout/magic.log; echo "make: layout failed, see $(BUILD)/layout/magic.log"; exit 1; fi
+	@grep '^layout:' $(BUILD)/layout/magic.log
+
+# Render the core's picture into doc/core.png
+picture: layout
+	klayout -b -r doc/layout_picture.py
+
+# Sign off each drawn cell in its own configuration
+drawn: layout
+	@for cell in $(DRAWN); do echo "make: signoff run signoff/$$cell.toml"; signoff run signoff/$$cell.toml || exit 1; done
 
 clean:
 	rm -rf $(BUILD)
