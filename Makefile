@@ -69,7 +69,9 @@ picture: layout
 
 # Sign off each drawn cell in its own configuration
 drawn: layout
-	@for cell in $(DRAWN); do echo "make: signoff run signoff/$$cell.toml"; signoff run signoff/$$cell.toml || exit 1; done
+	@failed=""; for cell in $(DRAWN); do echo "make: signoff run signoff/$$cell.toml"; \
+	  signoff run signoff/$$cell.toml || failed="$$failed $$cell"; done; \
+	if [ -n "$$failed" ]; then echo "make: not signed off:$$failed"; exit 1; fi
 
 clean:
 	rm -rf $(BUILD)
