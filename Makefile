@@ -6,9 +6,10 @@ PYTHON ?= python3
 CORNERS := tt ss_cold ff_hot
 BLOCK_BENCHES := sensor chain dac dac_temp switch mirror ring
 DRAWN := sensor mirror ring buffer
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PDK_ROOT ?= /opt/pdk
 
-.PHONY: all test pytest logic synth signoff pending blocks layout picture drawn clean
+.PHONY: all test pytest logic synth signoff pending blocks layout picture drawn crossings clean
 
 # Run the whole circuit at tt and show the trimmed clock
 all:
@@ -17,7 +18,7 @@ all:
 	signoff sim $(CONFIG) top --corner tt > $(BUILD)/top_tt.log
 	@grep -E '^top tt:' $(BUILD)/top_tt.log | tr ',:' '\n\n' | grep -E '^ *(icode|icode_pass1|f_mhz|freq_err_pct|step_pct|power_mw)=' | sed 's/^ *//'
 
-test: pytest logic synth signoff pending
+test: pytest logic synth layout signoff pending
 
 pytest:
 	@echo "make: measurement tests"
@@ -37,9 +38,12 @@ synth:
 	@mkdir -p $(BUILD)/logic
 	yosys -q -l $(BUILD)/logic/synth.log -p "read_slang rtl/moltro_cal.sv; synth -top moltro_cal; check -assert; stat"
 
-signoff:
-	@echo "make: signoff run (about 20 minutes)"
-	signoff run $(CONFIG)
+# Sign off every configuration in signoff/
+signoff: layout
+	@failed=""; for config in $(CONFIGS); do \
+	  echo "make: signoff run $$config"; \
+	  signoff run $$config || failed="$$failed $$config"; done; \
+	if [ -n "$$failed" ]; then echo "make: not signed off:$$failed"; exit 1; fi
 
 pending:
 	@echo "make: open items (signoff/pending)"
@@ -72,6 +76,17 @@ drawn: layout
 	@failed=""; for cell in $(DRAWN); do echo "make: signoff run signoff/$$cell.toml"; \
 	  signoff run signoff/$$cell.toml || failed="$$failed $$cell"; done; \
 	if [ -n "$$failed" ]; then echo "make: not signed off:$$failed"; exit 1; fi
+
+# Run each block's shortest bench at the range crossings, outside CI
+CROSSINGS := ff_hot_lowvdd ff_hot_highrc ss_cold_lowrc ss_hot_lowvdd
+CROSSING_BENCHES := sensor dac switch chain pm mirror ring
+crossings:
+	@mkdir -p $(BUILD)/crossings
+	@for bench in $(CROSSING_BENCHES); do for corner in $(CROSSINGS); do \
+	  echo "make: $$bench at $$corner"; \
+	  signoff sim benches/crossings.toml $$bench --corner $$corner > $(BUILD)/crossings/$$bench.$$corner.log || exit 1; \
+	  grep -E "^$$bench " $(BUILD)/crossings/$$bench.$$corner.log; \
+	done; done
 
 clean:
 	rm -rf $(BUILD)
