@@ -48,10 +48,10 @@ proc bbox_of {layer x0 y0 x1 y1} {
 }
 
 # Draw one device into its own cell and return its terminals in um
-proc device {cell model key side dummy} {
+proc device {cell model key side kind} {
     global size
     lassign $size($key) w l fingers
-    if {$dummy eq "dummy"} {set fingers 1}
+    if {$kind eq "dummy"} {set fingers 1}
     set gates_top [expr {$side eq "up"}]
     load $cell
     if {[string match res_* $model]} {
@@ -79,6 +79,8 @@ proc device {cell model key side dummy} {
     }
     set params [dict merge [sky130::sky130_fd_pr__${model}_defaults] \
         [list w $w l $l nf $fingers guard 0 topc $gates_top botc [expr {!$gates_top}]]]
+    # Leave a bare device's stripes in li: metal 1 along them doubles their wiring capacitance
+    if {$kind eq "bare"} {set params [dict merge $params {viasrc 0 viadrn 0}]}
     sky130::sky130_fd_pr__${model}_draw $params
     select top cell
     lassign [box values] x0 y0 x1 y1
@@ -96,8 +98,11 @@ proc device {cell model key side dummy} {
         lappend stripes [expr {$cx0 + 0.085 + $k * $pitch}]
         if {$k < $fingers} {lappend gates [expr {$cx0 + 0.085 + ($k + 0.5) * $pitch}]}
     }
+    lassign [bbox_of polycont $x0 $y0 $x1 $y1] px0 py0 px1 py1
     return [dict create bbox [lmap v [list $x0 $y0 $x1 $y1] {expr {$v / 200.0}}] \
-        stripes $stripes cy [list $cy0 $cy1] gates $gates gy [list $gy0 $gy1] resistor 0]
+        stripes $stripes cy [list $cy0 $cy1] gates $gates gy [list $gy0 $gy1] resistor 0 \
+        ends [list [expr {$cy0 - 0.06}] [expr {$cy1 + 0.06}]] \
+        pad [list [expr {$px0 - 0.06}] [expr {$py0 - 0.03}] [expr {$px1 + 0.06}] [expr {$py1 + 0.03}]]]
 }
 
 # Paint a tap stack from a ring's li up to a track's m2
@@ -308,6 +313,226 @@ proc draw_cell {name plan ports well_net} {
     return [dict create rows $rows]
 }
 
+# Place a device with the diffusion edge on its gates' side at y, record its terminals in um
+proc put {cell dev model key x y side nets {kind {}}} {
+    global at
+    set d [device ${cell}_$dev $model $key $side $kind]
+    lassign [dict get $d ends] e0 e1
+    set oy [expr {$side eq "up" ? $y - $e1 : $y - $e0}]
+    load $cell
+    box values [u $x] [u $oy] [u $x] [u $oy]
+    getcell ${cell}_$dev child 0 0
+    lassign [dict get $d pad] p0 q0 p1 q1
+    set pad [list [expr {$x + $p0}] [expr {$oy + $q0}] [expr {$x + $p1}] [expr {$oy + $q1}]]
+    paintbox m1 {*}$pad
+    set terms [dict create ends [list [expr {$oy + $e0}] [expr {$oy + $e1}]] pad $pad]
+    lassign $nets left right
+    set k 0
+    foreach s [dict get $d stripes] {
+        dict lappend terms [expr {$k % 2 ? $right : $left}] [expr {$x + $s}]
+        incr k
+    }
+    dict set at $dev $terms
+}
+proc stripes {dev net} {global at; return [dict get $at $dev $net]}
+proc ends {dev} {global at; return [dict get $at $dev ends]}
+proc pad {dev} {global at; return [dict get $at $dev pad]}
+
+# Paint an m1 path down or up from (x0, y0) to ymid, across, and on to (x1, y1)
+proc link {x0 y0 x1 y1 ymid} {
+    paintbox m1 [expr {$x0 - 0.115}] $y0 [expr {$x0 + 0.115}] [expr {$ymid - 0.115}]
+    paintbox m1 [expr {min($x0, $x1) - 0.115}] [expr {$ymid - 0.115}] [expr {max($x0, $x1) + 0.115}] [expr {$ymid + 0.115}]
+    paintbox m1 [expr {$x1 - 0.115}] $ymid [expr {$x1 + 0.115}] $y1
+}
+
+# Drop from metal 1 to a bare stripe's li at its end, the stripe lying towards dir
+proc drop {x end dir} {
+    paintbox m1 [expr {$x - 0.115}] $end [expr {$x + 0.115}] [expr {$end + $dir * 0.32}]
+    paintbox mcon [expr {$x - 0.085}] [expr {$end + $dir * 0.06}] [expr {$x + 0.085}] [expr {$end + $dir * 0.23}]
+}
+
+# Paint a via1 on a landing of m1 and a strip of m2 between two points at one height
+proc via1 {x y} {
+    # Centre on the 0.01 um grid: a via narrower than 0.26 um gets no cut
+    set x [expr {round($x * 100) / 100.0}]
+    set y [expr {round($y * 100) / 100.0}]
+    paintbox m1 [expr {$x - 0.13}] [expr {$y - 0.2}] [expr {$x + 0.13}] [expr {$y + 0.2}]
+    paintbox via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+}
+proc hop {x0 x1 y} {
+    via1 $x0 $y
+    via1 $x1 $y
+    paintbox m2 [expr {$x0 - 0.2}] [expr {$y - 0.15}] [expr {$x1 + 0.2}] [expr {$y + 0.15}]
+}
+proc pin {net index layer x0 y0 x1 y1} {
+    box values [u [expr {min($x0, $x1)}]] [u [expr {min($y0, $y1)}]] [u [expr {max($x0, $x1)}]] [u [expr {max($y0, $y1)}]]
+    label $net c $layer
+    port make $index
+}
+
+# Ring: a column for each stage, the EN devices to the left, hold and the enable inverter to the right
+proc draw_ring {} {
+    global at size
+    set at {}
+    set cell ring
+    # Space the stages by the widest stage device
+    set widest 0
+    foreach key {ring.sp ring.ip ring.in ring.sn} {
+        lassign $size($key) w l fingers
+        set widest [expr {max($widest, $fingers * ($l + 0.29) + 0.29)}]
+    }
+    set pitch [expr {$widest + 0.52}]
+    set xe 0.0
+    foreach k {1 2 3} {set xs($k) [expr {$xe + $k * $pitch}]}
+    set xh [expr {$xe + 4 * $pitch}]
+    set xi [expr {$xh + 1.2}]
+    lassign $size(ring.sp) wsp
+    lassign $size(ring.ip) wip
+    lassign $size(ring.in) win
+    lassign $size(ring.sn) wsn
+
+    # Rows from the top: sources, switches, well edge, switches, sources
+    set top_p 0.0
+    set top_ip [expr {-$wsp - 0.6}]
+    set bottom_ip [expr {$top_ip - $wip}]
+    set well [expr {$bottom_ip - 0.7}]
+    set top_in [expr {$bottom_ip - 1.35}]
+    set top_n [expr {$top_in - $win - 0.6}]
+    set bottom_n [expr {$top_n - $wsn}]
+
+    # Place the PMOS sources between dummies, gates up
+    put $cell dpl pfet_01v8_lvt ring.sp $xe $top_p up {VDD VDD} dummy
+    foreach k {1 2 3} {put $cell sp$k pfet_01v8_lvt ring.sp $xs($k) $top_p up [list p$k VDD]}
+    put $cell dpr pfet_01v8_lvt ring.sp $xh $top_p up {VDD VDD} dummy
+    # Place the PMOS switches, the EN pull-up and the inverter's PMOS, gates down
+    put $cell ep1 pfet_01v8 ring.ep $xe $bottom_ip down {VDD n1out}
+    put $cell ip1 pfet_01v8_lvt ring.ip $xs(1) $bottom_ip down {p1 n1out} bare
+    put $cell ip2 pfet_01v8_lvt ring.ip $xs(2) $bottom_ip down {p2 OUT} bare
+    put $cell ip3 pfet_01v8_lvt ring.ip $xs(3) $bottom_ip down {p3 n3out} bare
+    put $cell enbp pfet_01v8 ring.enb $xi $bottom_ip down {enb VDD}
+    # Place the NMOS switches, the EN series device, hold and the inverter's NMOS, gates up
+    put $cell en1 nfet_01v8 ring.en $xe $top_in up {n1 m1}
+    put $cell in1 nfet_01v8 ring.in $xs(1) $top_in up {m1 n1out} bare
+    put $cell in2 nfet_01v8 ring.in $xs(2) $top_in up {n2 OUT} bare
+    put $cell in3 nfet_01v8 ring.in $xs(3) $top_in up {n3 n3out} bare
+    put $cell hold nfet_01v8 ring.hold $xh $top_in up {OUT VSS}
+    put $cell enbn nfet_01v8 ring.enb $xi $top_in up {enb VSS}
+    # Place the NMOS sources between dummies, gates down
+    put $cell dnl nfet_01v8 ring.sn $xe $bottom_n down {VSS VSS} dummy
+    foreach k {1 2 3} {put $cell sn$k nfet_01v8 ring.sn $xs($k) $bottom_n down [list n$k VSS]}
+    put $cell dnr nfet_01v8 ring.sn $xh $bottom_n down {VSS VSS} dummy
+    load $cell
+
+    # Join the source gates to VBP and VBN, tie the dummies' gates to their stripes
+    foreach net {VBP VBN} row {sp sn} index {1 2} {
+        lassign [pad ${row}1] a0 b0
+        lassign [pad ${row}3] - - a1 b1
+        paintbox m1 $a0 $b0 $a1 $b1
+        pin $net $index metal1 $a0 $b0 $a1 $b1
+    }
+    foreach dev {dpl dpr dnl dnr} net {VDD VDD VSS VSS} {
+        set xs_ [stripes $dev $net]
+        lassign [pad $dev] - b0 - b1
+        lassign [ends $dev] e0 e1
+        paintbox m1 [expr {[lindex $xs_ 0] - 0.115}] [expr {$net eq "VDD" ? $e1 : $b0}] \
+            [expr {[lindex $xs_ end] + 0.115}] [expr {$net eq "VDD" ? $b1 : $e0}]
+    }
+
+    # Join each source's drain to its switch through the gap between the rows
+    set gap_p [expr {$top_ip + 0.3}]
+    set gap_n [expr {$top_n + 0.3}]
+    foreach k {1 2 3} {
+        set x1 [lindex [stripes ip$k p$k] 0]
+        foreach x [stripes sp$k p$k] {link $x [lindex [ends sp$k] 0] $x1 $top_ip $gap_p}
+        drop $x1 $top_ip -1
+        set upper [expr {$k == 1 ? "en1" : "in$k"}]
+        set x0 [lindex [stripes $upper n$k] 0]
+        foreach x [stripes sn$k n$k] {link $x0 [lindex [ends $upper] 0] $x $top_n $gap_n}
+        if {$k > 1} {drop $x0 [lindex [ends $upper] 0] 1}
+    }
+    # Join stage 1's NMOS switch to the EN device beside it, and the EN pull-up and hold to the dummies
+    lassign [ends en1] e0 e1
+    paintbox m1 [expr {[lindex [stripes en1 m1] 0] - 0.115}] $e0 [expr {[lindex [stripes in1 m1] 0] + 0.115}] $e1
+    drop [lindex [stripes in1 m1] 0] $e0 1
+    link [lindex [stripes ep1 VDD] 0] [lindex [ends ep1] 1] [lindex [stripes dpl VDD] 0] [lindex [ends dpl] 0] $gap_p
+    link [lindex [stripes hold VSS] 0] [lindex [ends hold] 0] [lindex [stripes dnr VSS] end] $top_n $gap_n
+
+    # Join each column's gates, and its two switch drains by a column set off from the gates
+    foreach {p n net side clear} {ep1 en1 EN 0 0 ip1 in1 n1out 1 0.44 ip2 in2 OUT 1 0.44 ip3 in3 n3out 1 0.44 enbp enbn enb -1 0.15} {
+        lassign [pad $p] a0 b0 a1
+        lassign [pad $n] - - - c1
+        set gate($p) [expr {($a0 + $a1) / 2}]
+        paintbox m1 [expr {$gate($p) - 0.13}] $c1 [expr {$gate($p) + 0.13}] $b0
+        if {$side == 0} continue
+        set edge [expr {$side > 0 ? $a1 + $clear : $a0 - $clear}]
+        set outer [expr {$edge + $side * 0.26}]
+        set column($net) [expr {$edge + $side * 0.13}]
+        paintbox m1 $edge [lindex [ends $n] 1] $outer [lindex [ends $p] 0]
+        # Widen each end over its drain stripe, so that no neck narrower than a stripe joins them
+        set stripe [lindex [stripes $p $net] 0]
+        foreach y [list [lindex [ends $n] 1] [lindex [ends $p] 0]] inward {-0.23 0.23} {
+            paintbox m1 [expr {$stripe - $side * 0.115}] $y $outer [expr {$y + $inward}]
+            if {$side > 0} {drop $stripe $y [expr {$inward > 0 ? 1 : -1}]}
+        }
+    }
+    # Feed each stage's output to the next stage's gates along the PMOS switch pads, enb to hold
+    foreach from {n1out OUT enb} to {ip2 ip3 hold} {
+        lassign [pad $to] a0 b0 a1 b1
+        paintbox m1 [expr {min($a0, $column($from) - 0.13)}] $b0 [expr {max($a1, $column($from) + 0.13)}] $b1
+    }
+    # Return n3out to stage 1 over the columns on metal 2
+    lassign [pad ip1] - b0
+    lassign [pad in1] - - - c1
+    set middle [expr {($b0 + $c1) / 2}]
+    hop $gate(ip1) $column(n3out) $middle
+    # Hop the EN pull-up's drain to n1out, and OUT to hold's drain
+    set y [expr {[lindex [ends ep1] 0] + 0.21}]
+    hop [lindex [stripes ep1 n1out] 0] [lindex [stripes ip1 n1out] 0] $y
+    drop [lindex [stripes ip1 n1out] 0] [expr {$y - 0.145}] 1
+    set y [expr {[lindex [ends hold] 1] - 0.21}]
+    hop [lindex [stripes in2 OUT] 0] [lindex [stripes hold OUT] 0] $y
+    drop [lindex [stripes in2 OUT] 0] [expr {$y - 0.145}] 1
+    pin OUT 3 metal2 [lindex [stripes in2 OUT] 0] [expr {$y - 0.15}] [lindex [stripes hold OUT] 0] [expr {$y + 0.15}]
+    # Run EN round the outside from the EN devices' gates to the inverter's
+    set left [expr {$xe - 0.9}]
+    set right [expr {$xi + 0.9}]
+    set low [expr {[lindex [pad sn1] 1] - 0.4}]
+    link $gate(ep1) $middle $left $low $middle
+    link $right $low $gate(enbp) $middle $middle
+    paintbox m1 [expr {$left - 0.115}] [expr {$low - 0.115}] [expr {$right + 0.115}] [expr {$low + 0.115}]
+    pin EN 6 metal1 $left [expr {$low - 0.115}] $right [expr {$low + 0.115}]
+
+    # Lay the rings, run VDD and VSS on metal 2 across the source rows to them
+    select top cell
+    lassign [lmap v [box values] {expr {$v / 200.0}}] bx0 by0 bx1 by1
+    set nx0 [expr {$bx0 - 0.8}]
+    set nx1 [expr {$bx1 + 0.8}]
+    paintbox nwell $nx0 $well $nx1 [expr {$by1 + 0.6}]
+    box values [u $nx0] [u $well] [u $nx1] [u [expr {$by1 + 0.6}]]
+    sky130::nwell_draw
+    set px0 [expr {$nx0 - 1.3}]
+    set px1 [expr {$nx1 + 1.3}]
+    box values [u $px0] [u [expr {$by0 - 0.9}]] [u $px1] [u [expr {$by1 + 1.9}]]
+    sky130::subconn_guard_draw
+    foreach net {VDD VSS} row {sp sn} x0 [list $nx0 $px0] x1 [list $nx1 $px1] index {4 5} {
+        lassign [ends ${row}1] e0 e1
+        set y [expr {($e0 + $e1) / 2}]
+        tie $x0 $y
+        tie $x1 $y
+        set inverter [expr {$net eq "VDD" ? "enbp" : "enbn"}]
+        set x [lindex [stripes $inverter $net] 0]
+        paintbox m1 [expr {$x - 0.115}] $y [expr {$x + 0.115}] [lindex [ends $inverter] [expr {$net eq "VDD"}]]
+        foreach dev [list $inverter d[string index $row 1]l ${row}1 ${row}2 ${row}3 d[string index $row 1]r] {
+            foreach x [stripes $dev $net] {via1 $x $y}
+        }
+        paintbox m2 [expr {$x0 - 0.2}] [expr {$y - 0.15}] [expr {$x1 + 0.2}] [expr {$y + 0.15}]
+        pin $net $index metal2 $x0 [expr {$y - 0.15}] $x1 [expr {$y + 0.15}]
+    }
+    select top cell
+    lassign [box values] x0 y0 x1 y1
+    puts "layout: ring [format %.2f [expr {($x1 - $x0) / 200.0}]] x [format %.2f [expr {($y1 - $y0) / 200.0}]] um"
+}
+
 # Sensor: interleaved PMOS fingers over the two NMOS diodes
 set sensor {
     {channel {VS} {VREF}}
@@ -357,47 +582,6 @@ set mirror {
     {column rs right}
 }
 
-# Ring: stages in slots, sources in rows between dummies, enable logic to the sides
-set ring {
-    {channel {VDD} {VBP}}
-    {row up slot 1.6 {
-        -
-        {dpl pfet_01v8_lvt ring.sp VDD VDD VDD dummy}
-        {sp1 pfet_01v8_lvt ring.sp VDD p1 VBP}
-        {sp2 pfet_01v8_lvt ring.sp VDD p2 VBP}
-        {sp3 pfet_01v8_lvt ring.sp VDD p3 VBP}
-        {dpr pfet_01v8_lvt ring.sp VDD VDD VDD dummy}}}
-    {channel {VDD} {p1 p2 p3} {n1out OUT n3out enb}}
-    {row down slot 1.6 {
-        {enbp pfet_01v8 ring.enb VDD enb EN}
-        {ep1 pfet_01v8 ring.ep VDD n1out EN}
-        {ip1 pfet_01v8_lvt ring.ip n1out p1 n3out}
-        {ip2 pfet_01v8_lvt ring.ip OUT p2 n1out}
-        {ip3 pfet_01v8_lvt ring.ip n3out p3 OUT}}}
-    {well}
-    {channel {n3out EN} {n1out} {OUT} {enb}}
-    {row up slot 1.6 {
-        {enbn nfet_01v8 ring.enb VSS enb EN}
-        {en1 nfet_01v8 ring.en n1 m1 EN}
-        {in1 nfet_01v8 ring.in n1out m1 n3out}
-        {in2 nfet_01v8 ring.in OUT n2 n1out}
-        {in3 nfet_01v8 ring.in n3out n3 OUT}
-        {hold nfet_01v8 ring.hold OUT VSS enb}}}
-    {channel {enb m1 OUT} {n1 n2 n3 n3out} {n1out} {VSS}}
-    {row down slot 1.6 {
-        -
-        {dnl nfet_01v8 ring.sn VSS VSS VSS dummy}
-        {sn1 nfet_01v8 ring.sn VSS n1 VBN}
-        {sn2 nfet_01v8 ring.sn VSS n2 VBN}
-        {sn3 nfet_01v8 ring.sn VSS n3 VBN}
-        {dnr nfet_01v8 ring.sn VSS VSS VSS dummy}}}
-    {channel {VBN} {VSS}}
-    {column n1out {ip1 0}}
-    {column OUT {ip2 0}}
-    {column n3out {ip3 0}}
-    {column enb {enbp 1}}
-}
-
 # Buffer: two inverters, PMOS over NMOS on one gate line
 set buffer {
     {channel {VDD} {mid} {OUT}}
@@ -417,7 +601,7 @@ set buffer {
 # Draw each cell with its ports in the schematic's order
 draw_cell sensor $sensor {VREF VS VSS} VREF
 draw_cell mirror $mirror {VCTRL VBP VBN VDD VSS EN} VDD
-draw_cell ring $ring {VBP VBN OUT VDD VSS EN} VDD
+draw_ring
 draw_cell buffer $buffer {IN OUT VDD VSS} VDD
 
 # Place the core: mirror and ring side by side, sensor beside the ring, buffer above the ring
