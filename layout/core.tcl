@@ -484,12 +484,17 @@ proc draw_ring {} {
     lassign [pad ip1] - b0
     lassign [pad in1] - - - c1
     set middle [expr {($b0 + $c1) / 2}]
-    hop $gate(ip1) $column(n3out) $middle
+    # Return n3out over the gap above the PMOS switches, where no other ring node runs
+    via1 $gate(ip1) $middle
+    via1 $column(n3out) $middle
+    foreach x [list $gate(ip1) $column(n3out)] {
+        paintbox m2 [expr {$x - 0.15}] [expr {$middle - 0.22}] [expr {$x + 0.15}] [expr {$gap_p + 0.15}]
+    }
+    paintbox m2 [expr {$gate(ip1) - 0.15}] [expr {$gap_p - 0.15}] [expr {$column(n3out) + 0.15}] [expr {$gap_p + 0.15}]
     # Hop the EN pull-up's drain to n1out, and OUT to hold's drain
-    set y [expr {[lindex [ends ep1] 0] + 0.21}]
-    hop [lindex [stripes ep1 n1out] 0] [lindex [stripes ip1 n1out] 0] $y
-    drop [lindex [stripes ip1 n1out] 0] [expr {$y - 0.145}] 1
-    set y [expr {[lindex [ends hold] 1] - 0.21}]
+    set y [lindex [ends ep1] 0]
+    paintbox m1 [expr {[lindex [stripes ep1 n1out] 0] - 0.115}] $y [expr {[lindex [stripes ip1 n1out] 0] + 0.115}] [expr {$y + 0.23}]
+    set y [expr {[lindex [ends hold] 0] + 0.13}]
     hop [lindex [stripes in2 OUT] 0] [lindex [stripes hold OUT] 0] $y
     drop [lindex [stripes in2 OUT] 0] [expr {$y - 0.145}] 1
     pin OUT 3 metal2 [lindex [stripes in2 OUT] 0] [expr {$y - 0.15}] [lindex [stripes hold OUT] 0] [expr {$y + 0.15}]
