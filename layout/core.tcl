@@ -7,7 +7,7 @@ array set size {
     sensor.nn   {0.92 20 1}
     mirror.vi   {0.46 6 1}
     mirror.envi {1 0.15 1}
-    mirror.rs   {0.35 160 16}
+    mirror.rs   {0.35 160 4}
     mirror.dio  {4.4 1 1}
     mirror.ens  {0.42 5.4 1}
     mirror.pd   {3 0.5 1}
