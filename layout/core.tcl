@@ -80,7 +80,7 @@ proc device {cell model key side kind} {
     set params [dict merge [sky130::sky130_fd_pr__${model}_defaults] \
         [list w $w l $l nf $fingers guard 0 topc $gates_top botc [expr {!$gates_top}]]]
     # Leave a bare device's stripes in li: metal 1 along them doubles their wiring capacitance
-    if {$kind eq "bare"} {set params [dict merge $params {viasrc 0 viadrn 0}]}
+    if {$kind eq "bare"} {set params [dict merge $params {viasrc 0 viadrn 0 diffcov 40}]}
     sky130::sky130_fd_pr__${model}_draw $params
     select top cell
     lassign [box values] x0 y0 x1 y1
@@ -90,6 +90,7 @@ proc device {cell model key side kind} {
         default {set contact ndiffc}
     }
     lassign [bbox_of $contact $x0 $y0 $x1 $y1] cx0 cy0 cx1 cy1
+    lassign [bbox_of [string range $contact 0 end-1] $x0 $y0 $x1 $y1] - dy0 - dy1
     lassign [bbox_of polycont $x0 $y0 $x1 $y1] - gy0 - gy1
     set pitch [expr {($cx1 - $cx0 - 0.17) / $fingers}]
     set stripes {}
@@ -101,7 +102,7 @@ proc device {cell model key side kind} {
     lassign [bbox_of polycont $x0 $y0 $x1 $y1] px0 py0 px1 py1
     return [dict create bbox [lmap v [list $x0 $y0 $x1 $y1] {expr {$v / 200.0}}] \
         stripes $stripes cy [list $cy0 $cy1] gates $gates gy [list $gy0 $gy1] resistor 0 \
-        ends [list [expr {$cy0 - 0.06}] [expr {$cy1 + 0.06}]] \
+        ends [list $dy0 $dy1] \
         pad [list [expr {$px0 - 0.06}] [expr {$py0 - 0.03}] [expr {$px1 + 0.06}] [expr {$py1 + 0.03}]]]
 }
 
@@ -325,7 +326,9 @@ proc put {cell dev model key x y side nets {kind {}}} {
     lassign [dict get $d pad] p0 q0 p1 q1
     set pad [list [expr {$x + $p0}] [expr {$oy + $q0}] [expr {$x + $p1}] [expr {$oy + $q1}]]
     paintbox m1 {*}$pad
-    set terms [dict create ends [list [expr {$oy + $e0}] [expr {$oy + $e1}]] pad $pad]
+    lassign [dict get $d cy] c0 c1
+    set terms [dict create ends [list [expr {$oy + $e0}] [expr {$oy + $e1}]] pad $pad \
+        contacts [list [expr {$oy + $c0}] [expr {$oy + $c1}]]]
     lassign $nets left right
     set k 0
     foreach s [dict get $d stripes] {
@@ -336,6 +339,7 @@ proc put {cell dev model key x y side nets {kind {}}} {
 }
 proc stripes {dev net} {global at; return [dict get $at $dev $net]}
 proc ends {dev} {global at; return [dict get $at $dev ends]}
+proc contacts {dev} {global at; return [dict get $at $dev contacts]}
 proc pad {dev} {global at; return [dict get $at $dev pad]}
 
 # Paint an m1 path down or up from (x0, y0) to ymid, across, and on to (x1, y1)
@@ -443,12 +447,14 @@ proc draw_ring {} {
     set gap_n [expr {$top_n + 0.3}]
     foreach k {1 2 3} {
         set x1 [lindex [stripes ip$k p$k] 0]
-        foreach x [stripes sp$k p$k] {link $x [lindex [ends sp$k] 0] $x1 $top_ip $gap_p}
-        drop $x1 $top_ip -1
+        set y1 [expr {[lindex [contacts ip$k] 1] + 0.06}]
+        foreach x [stripes sp$k p$k] {link $x [lindex [ends sp$k] 0] $x1 $y1 $gap_p}
+        drop $x1 $y1 -1
         set upper [expr {$k == 1 ? "en1" : "in$k"}]
         set x0 [lindex [stripes $upper n$k] 0]
-        foreach x [stripes sn$k n$k] {link $x0 [lindex [ends $upper] 0] $x $top_n $gap_n}
-        if {$k > 1} {drop $x0 [lindex [ends $upper] 0] 1}
+        set y0 [expr {$k > 1 ? [lindex [contacts $upper] 0] - 0.06 : [lindex [ends $upper] 0]}]
+        foreach x [stripes sn$k n$k] {link $x0 $y0 $x $top_n $gap_n}
+        if {$k > 1} {drop $x0 $y0 1}
     }
     # Join stage 1's NMOS switch to the EN device beside it, and the EN pull-up and hold to the dummies
     lassign [ends en1] e0 e1
@@ -467,10 +473,14 @@ proc draw_ring {} {
         set edge [expr {$side > 0 ? $a1 + $clear : $a0 - $clear}]
         set outer [expr {$edge + $side * 0.26}]
         set column($net) [expr {$edge + $side * 0.13}]
-        paintbox m1 $edge [lindex [ends $n] 1] $outer [lindex [ends $p] 0]
+        # Reach a bare stripe where its li begins
+        set which [expr {$side > 0 ? "contacts" : "ends"}]
+        set yn [expr {[lindex [$which $n] 1] + ($side > 0 ? 0.06 : 0)}]
+        set yp [expr {[lindex [$which $p] 0] - ($side > 0 ? 0.06 : 0)}]
+        paintbox m1 $edge $yn $outer $yp
         # Widen each end over its drain stripe, so that no neck narrower than a stripe joins them
         set stripe [lindex [stripes $p $net] 0]
-        foreach y [list [lindex [ends $n] 1] [lindex [ends $p] 0]] inward {-0.23 0.23} {
+        foreach y [list $yn $yp] inward {-0.23 0.23} {
             paintbox m1 [expr {$stripe - $side * 0.115}] $y $outer [expr {$y + $inward}]
             if {$side > 0} {drop $stripe $y [expr {$inward > 0 ? 1 : -1}]}
         }
@@ -492,8 +502,10 @@ proc draw_ring {} {
     }
     paintbox m2 [expr {$gate(ip1) - 0.15}] [expr {$gap_p - 0.15}] [expr {$column(n3out) + 0.15}] [expr {$gap_p + 0.15}]
     # Hop the EN pull-up's drain to n1out, and OUT to hold's drain
-    set y [lindex [ends ep1] 0]
-    paintbox m1 [expr {[lindex [stripes ep1 n1out] 0] - 0.115}] $y [expr {[lindex [stripes ip1 n1out] 0] + 0.115}] [expr {$y + 0.23}]
+    set y [expr {[lindex [contacts ip1] 0] - 0.06}]
+    set x [lindex [stripes ep1 n1out] 0]
+    paintbox m1 [expr {$x - 0.115}] $y [expr {[lindex [stripes ip1 n1out] 0] + 0.115}] [expr {$y + 0.23}]
+    paintbox m1 [expr {$x - 0.115}] [lindex [ends ep1] 0] [expr {$x + 0.115}] $y
     set y [expr {[lindex [ends hold] 0] + 0.13}]
     hop [lindex [stripes in2 OUT] 0] [lindex [stripes hold OUT] 0] $y
     drop [lindex [stripes in2 OUT] 0] [expr {$y - 0.145}] 1
