@@ -389,7 +389,7 @@ proc draw_ring {} {
     set xe 0.0
     foreach k {1 2 3} {set xs($k) [expr {$xe + $k * $pitch}]}
     set xh [expr {$xe + 4 * $pitch}]
-    set xi [expr {$xh + 1.2}]
+    set xi [expr {$xh + max(1.2, $widest / 2 + 0.75)}]
     lassign $size(ring.sp) wsp
     lassign $size(ring.ip) wip
     lassign $size(ring.in) win
@@ -511,7 +511,7 @@ proc draw_ring {} {
     drop [lindex [stripes in2 OUT] 0] [expr {$y - 0.145}] 1
     pin OUT 3 metal2 [lindex [stripes in2 OUT] 0] [expr {$y - 0.15}] [lindex [stripes hold OUT] 0] [expr {$y + 0.15}]
     # Run EN round the outside from the EN devices' gates to the inverter's
-    set left [expr {$xe - 0.9}]
+    set left [expr {$xe - max(0.9, $widest / 2 + 0.4)}]
     set right [expr {$xi + 0.9}]
     set low [expr {[lindex [pad sn1] 1] - 0.4}]
     link $gate(ep1) $middle $left $low $middle
