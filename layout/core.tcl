@@ -490,15 +490,16 @@ proc draw_ring {} {
         lassign [pad $to] a0 b0 a1 b1
         paintbox m1 [expr {min($a0, $column($from) - 0.13)}] $b0 [expr {max($a1, $column($from) + 0.13)}] $b1
     }
-    # Return n3out to stage 1 over the columns on metal 2
-    lassign [pad ip1] - b0
+    # Return n3out to stage 1 over the gap above the PMOS switches, where no other ring node runs
+    lassign [pad ip1] - b0 - b1
     lassign [pad in1] - - - c1
     set middle [expr {($b0 + $c1) / 2}]
-    # Return n3out over the gap above the PMOS switches, where no other ring node runs
-    via1 $gate(ip1) $middle
-    via1 $column(n3out) $middle
-    foreach x [list $gate(ip1) $column(n3out)] {
-        paintbox m2 [expr {$x - 0.15}] [expr {$middle - 0.22}] [expr {$x + 0.15}] [expr {$gap_p + 0.15}]
+    set ya [expr {($b0 + $b1) / 2}]
+    set yb [expr {[lindex [contacts ip3] 0] + 0.1}]
+    via1 $gate(ip1) $ya
+    via1 $column(n3out) $yb
+    foreach x [list $gate(ip1) $column(n3out)] y [list $ya $yb] {
+        paintbox m2 [expr {$x - 0.15}] [expr {$y - 0.22}] [expr {$x + 0.15}] [expr {$gap_p + 0.15}]
     }
     paintbox m2 [expr {$gate(ip1) - 0.15}] [expr {$gap_p - 0.15}] [expr {$column(n3out) + 0.15}] [expr {$gap_p + 0.15}]
     # Hop the EN pull-up's drain to n1out, and OUT to hold's drain
