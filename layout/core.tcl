@@ -490,7 +490,7 @@ proc draw_ring {} {
         lassign [pad $to] a0 b0 a1 b1
         paintbox m1 [expr {min($a0, $column($from) - 0.13)}] $b0 [expr {max($a1, $column($from) + 0.13)}] $b1
     }
-    # Return n3out to stage 1 over the gap above the PMOS switches, where no other ring node runs
+    # Return n3out to stage 1 across the top of the PMOS switches, where no other ring node runs
     lassign [pad ip1] - b0 - b1
     lassign [pad in1] - - - c1
     set middle [expr {($b0 + $c1) / 2}]
@@ -498,10 +498,11 @@ proc draw_ring {} {
     set yb [expr {[lindex [contacts ip3] 0] + 0.1}]
     via1 $gate(ip1) $ya
     via1 $column(n3out) $yb
+    set across [expr {$top_ip - 0.23}]
     foreach x [list $gate(ip1) $column(n3out)] y [list $ya $yb] {
-        paintbox m2 [expr {$x - 0.15}] [expr {$y - 0.22}] [expr {$x + 0.15}] [expr {$gap_p + 0.15}]
+        paintbox m2 [expr {$x - 0.15}] [expr {$y - 0.22}] [expr {$x + 0.15}] [expr {$across + 0.15}]
     }
-    paintbox m2 [expr {$gate(ip1) - 0.15}] [expr {$gap_p - 0.15}] [expr {$column(n3out) + 0.15}] [expr {$gap_p + 0.15}]
+    paintbox m2 [expr {$gate(ip1) - 0.15}] [expr {$across - 0.15}] [expr {$column(n3out) + 0.15}] [expr {$across + 0.15}]
     # Hop the EN pull-up's drain to n1out, and OUT to hold's drain
     set y [expr {[lindex [contacts ip1] 0] - 0.06}]
     set x [lindex [stripes ep1 n1out] 0]
