@@ -4,16 +4,16 @@ CONFIG := signoff/moltro.toml
 BUILD := build
 PYTHON ?= python3
 CORNERS := tt ss_cold ff_hot
-BLOCK_BENCHES := sensor chain dac dac_temp switch mirror ring
+BLOCK_BENCHES := sensor chain dac dac_temp dac_step switch mirror ring
 
-.PHONY: all test pytest logic synth signoff pending blocks clean
+.PHONY: all test pytest logic synth signoff pending blocks slope_table clean
 
 # Run the whole circuit at tt and show the trimmed clock
 all:
 	@echo "make: whole circuit at tt (about 3 minutes)"
 	@mkdir -p $(BUILD)
 	signoff sim $(CONFIG) top --corner tt > $(BUILD)/top_tt.log
-	@grep -E '^top tt:' $(BUILD)/top_tt.log | tr ',:' '\n\n' | grep -E '^ *(icode|icode_pass1|f_mhz|freq_err_pct|step_pct|power_mw)=' | sed 's/^ *//'
+	@grep -E '^top tt:' $(BUILD)/top_tt.log | tr ',:' '\n\n' | grep -E '^ *(icode|icode_pass1|icode_pass2|scode|f_mhz|freq_err_pct|step_pct|power_mw)=' | sed 's/^ *//'
 
 test: pytest logic synth signoff pending
 
@@ -51,6 +51,16 @@ blocks:
 	  signoff sim $(CONFIG) $$bench --corner $$corner > $(BUILD)/blocks/$$bench.$$corner.log || exit 1; \
 	  grep -E "^$$bench " $(BUILD)/blocks/$$bench.$$corner.log; \
 	done; done
+
+# Regenerate the slope table from the slope bench at each corner, outside CI (about 20 minutes)
+slope_table:
+	@mkdir -p $(BUILD)/slope
+	@for corner in $(CORNERS); do \
+	  echo "make: slope bench at $$corner"; \
+	  signoff sim $(CONFIG) slope --corner $$corner > $(BUILD)/slope/slope.$$corner.log || exit 1; \
+	  grep -E "^slope " $(BUILD)/slope/slope.$$corner.log; \
+	done
+	$(PYTHON) model/slope_table.py $(foreach corner,$(CORNERS),$(BUILD)/slope/slope.$(corner).log) -o benches/slope_table.inc
 
 clean:
 	rm -rf $(BUILD)

@@ -1,6 +1,7 @@
 * moltro chain: slope k at every SCODE against temperature
-* VS and VDAC come from sources through 100 ohm. k is the slope of VCTRL against VS over
-* 0.60 to 0.80 V; the deck also prints the offset at VCTRL and the DAC path's gain at 27 C.
+* VS comes from the sensor on VREF through 100 ohm, VDAC from a source through 100 ohm. k is the
+* slope of VCTRL against VS as VREF moves from 1.35 to 1.45 V; the deck also prints the offset at
+* VCTRL and the DAC path's gain at 27 C.
 
 .include ../analog/chain.spice
 
@@ -8,8 +9,11 @@
 vvdd vdd 0 {vdd}
 vvcm vcm_src 0 0.70
 rvcm vcm_src vcm 100
-vvs vs_src 0 0.70
-rvs vs_src vs 100
+vvref vref_src 0 1.40
+rvref vref_src vref 100
+xsensor vref vs 0 sensor
+* wire estimate 10 fF, as in the top
+cw_vs vs 0 10f
 vvd vd_src 0 1.0
 rvd vd_src vdac 100
 ven en_src 0 {vdd}
@@ -32,13 +36,13 @@ foreach sc 0 1 2 3 4 5 6 7
   alterparam sc = $sc
   reset
   option temp = 27
-  dc vvs 0.60 0.80 0.20
+  dc vvref 1.35 1.45 0.10
   let k27 = (v(vctrl)[1] - v(vctrl)[0]) / (v(vs)[1] - v(vs)[0])
   set k27v = "$&k27"
   echo "k_s$sc = $k27v"
   foreach tc -40 125
     option temp = $tc
-    dc vvs 0.60 0.80 0.20
+    dc vvref 1.35 1.45 0.10
     let kt = (v(vctrl)[1] - v(vctrl)[0]) / (v(vs)[1] - v(vs)[0])
     let change = abs(kt / $k27v - 1) * 100
     if change > $worst
@@ -53,6 +57,8 @@ alterparam sc = 5
 reset
 option temp = 27
 op
+let vsmv = v(vs) * 1000
+echo "vs_27_mv = $&vsmv"
 let offset = (v(vctrl) - v(vdac) - 0.66 * (v(vs) - v(vcm))) * 1000
 echo "chain_offset_mv = $&offset"
 dc vvd 0.744 1.248 0.504

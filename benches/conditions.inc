@@ -1,9 +1,16 @@
 * moltro bench conditions
 
+* Leave out the initial transient solution: every trial would list each node in the log.
+.option noinit
+
 * Set the codes as numbers; the deck's trim changes them with alterparam.
 .param icode=32 scode=5 vref_v=1.40 vcm_v=0.70
 * Ramp the supply and the pins from vstart*vdd over the first microsecond (1 holds them flat).
 .param vstart=1
+* Hold EN en_drop below VDD (0 ties it to VDD).
+.param en_drop=0
+* Step ICODE to nextcode at codestep_at (after 1 us) with 1 ns edges; the default lies beyond every run.
+.param nextcode=0 codestep_at=1
 
 * supply and references
 vvdd vdd 0 pwl(0 {vdd*vstart} 1u {vdd})
@@ -13,16 +20,22 @@ vvcm vcm_src 0 {vcm_v}
 rvcm vcm_src vcm 100
 
 * enable
-ven en_src 0 pwl(0 {vdd*vstart} 1u {vdd})
+ven en_src 0 pwl(0 {(vdd-en_drop)*vstart} 1u {vdd-en_drop})
 ren en_src en 1k
 
 * code pins, one bit each
-vic0 ic0_src 0 pwl(0 {vdd*vstart*(floor(icode/1)-2*floor(icode/2))} 1u {vdd*(floor(icode/1)-2*floor(icode/2))})
-vic1 ic1_src 0 pwl(0 {vdd*vstart*(floor(icode/2)-2*floor(icode/4))} 1u {vdd*(floor(icode/2)-2*floor(icode/4))})
-vic2 ic2_src 0 pwl(0 {vdd*vstart*(floor(icode/4)-2*floor(icode/8))} 1u {vdd*(floor(icode/4)-2*floor(icode/8))})
-vic3 ic3_src 0 pwl(0 {vdd*vstart*(floor(icode/8)-2*floor(icode/16))} 1u {vdd*(floor(icode/8)-2*floor(icode/16))})
-vic4 ic4_src 0 pwl(0 {vdd*vstart*(floor(icode/16)-2*floor(icode/32))} 1u {vdd*(floor(icode/16)-2*floor(icode/32))})
-vic5 ic5_src 0 pwl(0 {vdd*vstart*(floor(icode/32)-2*floor(icode/64))} 1u {vdd*(floor(icode/32)-2*floor(icode/64))})
+vic0 ic0_src 0 pwl(0 {vdd*vstart*(floor(icode/1)-2*floor(icode/2))} 1u {vdd*(floor(icode/1)-2*floor(icode/2))}
++ {codestep_at} {vdd*(floor(icode/1)-2*floor(icode/2))} {codestep_at+1e-9} {vdd*(floor(nextcode/1)-2*floor(nextcode/2))})
+vic1 ic1_src 0 pwl(0 {vdd*vstart*(floor(icode/2)-2*floor(icode/4))} 1u {vdd*(floor(icode/2)-2*floor(icode/4))}
++ {codestep_at} {vdd*(floor(icode/2)-2*floor(icode/4))} {codestep_at+1e-9} {vdd*(floor(nextcode/2)-2*floor(nextcode/4))})
+vic2 ic2_src 0 pwl(0 {vdd*vstart*(floor(icode/4)-2*floor(icode/8))} 1u {vdd*(floor(icode/4)-2*floor(icode/8))}
++ {codestep_at} {vdd*(floor(icode/4)-2*floor(icode/8))} {codestep_at+1e-9} {vdd*(floor(nextcode/4)-2*floor(nextcode/8))})
+vic3 ic3_src 0 pwl(0 {vdd*vstart*(floor(icode/8)-2*floor(icode/16))} 1u {vdd*(floor(icode/8)-2*floor(icode/16))}
++ {codestep_at} {vdd*(floor(icode/8)-2*floor(icode/16))} {codestep_at+1e-9} {vdd*(floor(nextcode/8)-2*floor(nextcode/16))})
+vic4 ic4_src 0 pwl(0 {vdd*vstart*(floor(icode/16)-2*floor(icode/32))} 1u {vdd*(floor(icode/16)-2*floor(icode/32))}
++ {codestep_at} {vdd*(floor(icode/16)-2*floor(icode/32))} {codestep_at+1e-9} {vdd*(floor(nextcode/16)-2*floor(nextcode/32))})
+vic5 ic5_src 0 pwl(0 {vdd*vstart*(floor(icode/32)-2*floor(icode/64))} 1u {vdd*(floor(icode/32)-2*floor(icode/64))}
++ {codestep_at} {vdd*(floor(icode/32)-2*floor(icode/64))} {codestep_at+1e-9} {vdd*(floor(nextcode/32)-2*floor(nextcode/64))})
 vsc0 sc0_src 0 pwl(0 {vdd*vstart*(floor(scode/1)-2*floor(scode/2))} 1u {vdd*(floor(scode/1)-2*floor(scode/2))})
 vsc1 sc1_src 0 pwl(0 {vdd*vstart*(floor(scode/2)-2*floor(scode/4))} 1u {vdd*(floor(scode/2)-2*floor(scode/4))})
 vsc2 sc2_src 0 pwl(0 {vdd*vstart*(floor(scode/4)-2*floor(scode/8))} 1u {vdd*(floor(scode/4)-2*floor(scode/8))})

@@ -1,7 +1,7 @@
-* moltro drift: trimmed at 27 C, codes held from -40 to 125 C
-* The trim (trim.inc) is the calibration logic's intercept search written in .control, at the
-* default SCODE 5. A copy of the drawn core at a fixed VCTRL, set to the trimmed VCTRL at 27 C,
-* runs beside it to show the drift without the control equation.
+* moltro drift: calibrated at 27 C, codes held from -40 to 125 C
+* The calibration (trim.inc) is the logic's sequence written in .control. A copy of the drawn
+* core at a fixed VCTRL, set to the calibrated VCTRL at 27 C, runs beside it to show the drift
+* without the control equation.
 
 .include conditions.inc
 .include ../analog/chain.spice
@@ -13,7 +13,7 @@ xdut vdd 0 vref vcm en icode0 icode1 icode2 icode3 icode4 icode5 scode0 scode1 s
 * An EN pulse would do the same but upsets the chain for 600 ns.
 .ic v(xdut.xcore.xring.n1out)=0
 
-* reference core at a fixed VCTRL, off during the trim
+* reference core at a fixed VCTRL, off during the calibration
 .param fixv=1.0 refon=0
 vfix fix 0 {fixv}
 venref enref 0 {vdd*refon}
@@ -25,26 +25,28 @@ crclk rclk 0 20f
 
 .control
 set target = 1e8
-set tstop = 480n
 
-* Trim at 27 C
+* Calibrate at 27 C
 set trimtemp = 27
 .include trim.inc
 setplot $finalplot
-meas tran vctrl27 avg xdut.vctrl from=120n to=$tstop
+meas tran vctrl27 avg xdut.vctrl from=$longstart to=$longstop
 set fixed = "$&vctrl27"
 echo "icode = $finalcode"
+echo "icode_pass1 = $code1"
+echo "scode = $finalscode"
 echo "vctrl_27 = $fixed"
 
 * Hold the codes and step the temperature
+* 130 ns runs give eight whole cycles after the 10 ns skip down to 75 MHz, and the fixed core
+* four down to 42 MHz.
 alterparam fixv = $fixed
 alterparam refon = 1
 reset
 save clk rclk
-* Run longer than the trim: the fixed core falls to 70 MHz when hot.
 foreach tc -40 -10 27 60 95 125
   option temp = $tc
-  tran 100p 560n
+  tran 100p 130n
   set name = drift_{$tc}.txt
   wrdata $name v(clk)
   set name = drift_fixed_{$tc}.txt

@@ -1,8 +1,7 @@
 * moltro start-up: forced mid codes, supply ramped from zero
-* ICODE 32 and SCODE 5 are held on the pins. The final frequency comes from a run that starts at
-* the operating point; the start-up run ramps VDD and the pins from 0 to vdd in 1 us from a zero
-* state, and the clock 2 us after the ramp is compared with it. Both runs are long enough for 30
-* cycles at 60 MHz, since ICODE 32 runs near 75 MHz at ss and -40 C.
+* ICODE 32 and SCODE 5 are held on the pins. The final frequency comes from a short run from the
+* operating point; the start-up run ramps VDD and the pins from 0 to vdd in 1 us from a zero
+* state, and the post script measures its clock from 2 us after the ramp's end.
 
 .include conditions.inc
 .include ../analog/chain.spice
@@ -18,14 +17,17 @@ xdut vdd 0 vref vcm en icode0 icode1 icode2 icode3 icode4 icode5 scode0 scode1 s
 save clk vdd xdut.vctrl
 
 * Run from the operating point
-tran 100p 600n
+* 130 ns gives eight whole cycles after the 10 ns skip down to 75 MHz.
+tran 100p 130n
 wrdata startup_final.txt v(clk)
 destroy $curplot
 
 * Ramp from zero
+* 3.13 us gives eight whole cycles after 3 us down to 75 MHz; ICODE 32 runs near 75 MHz at ss
+* and -40 C.
 alterparam vstart = 0
 reset
-tran 100p 3.6u uic
+tran 100p 3.13u uic
 wrdata startup_ramp.txt v(clk)
 .endc
 .end

@@ -1,7 +1,6 @@
-* moltro top: whole circuit trimmed at the corner
-* The intercept trim (trim.inc) is the calibration logic's pass-1 successive approximation and its
-* nearer-of-two choice, written in .control: the SystemVerilog cannot run on the transistors within
-* CI's time. SCODE stays at its default, 5.
+* moltro top: whole circuit calibrated at the corner
+* The calibration (trim.inc) is the logic's sequence written in .control: the SystemVerilog
+* cannot run on the transistors within CI's time.
 
 .include conditions.inc
 .include ../analog/chain.spice
@@ -15,28 +14,30 @@ xdut vdd 0 vref vcm en icode0 icode1 icode2 icode3 icode4 icode5 scode0 scode1 s
 
 .control
 set target = 1e8
-set tstop = 480n
 
-* Trim the intercept
+* Calibrate
 .include trim.inc
+echo "icode = $finalcode"
+echo "icode_pass1 = $code1"
+echo "icode_pass2 = $code2"
+echo "scode = $finalscode"
+echo "power_mw = $power"
 
-* Write the trimmed clock and its neighbour
+* Write the kept clock and its neighbour
 setplot $finalplot
 wrdata top_final.txt v(clk)
 setplot $otherplot
 wrdata top_other.txt v(clk)
-echo "icode = $finalcode"
-echo "icode_pass1 = $code"
-echo "power_mw = $power"
 
-* Run the ends of the intercept range; code 0 falls to 56 MHz at ss_cold
-alterparam icode = 0
-reset
-tran 100p 760n
-wrdata top_code0.txt v(clk)
-alterparam icode = 63
-reset
-tran 100p $tstop
-wrdata top_code63.txt v(clk)
+* Run the ends of the intercept range at the final SCODE, short
+* 120 ns holds four whole cycles after the 10 ns skip down to 45 MHz.
+foreach rangecode 0 63
+  alterparam icode = $rangecode
+  reset
+  tran 100p 120n
+  set name = top_range{$rangecode}.txt
+  wrdata $name v(clk)
+  destroy $curplot
+end
 .endc
 .end
