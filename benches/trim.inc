@@ -28,9 +28,6 @@ if $?longperiods = 0
 end
 set defaultscode = 5
 
-* Read the slope table
-.include slope_table.inc
-
 * Run pass 1 at the default SCODE, then pass 2 at the table's
 set scode = $defaultscode
 set code = 0
@@ -38,6 +35,8 @@ set accf = 0
 foreach pass 1 2
   set runpass = 1
   if $pass = 2
+    * Read the slope table where it is used: a destroyed plot would take the vector with it
+    .include slope_table.inc
     let tablescode = slope_table[$code1]
     set scode = "$&tablescode"
     * Reuse pass 1 when the SCODE is unchanged: the circuit and so every trial are the same

@@ -89,7 +89,7 @@ def step_cost(point):
     return max(sides)
 
 
-def render(points, table, sigma_codes, sources):
+def render(points, table, sigma_codes, sources, sigma_source="design review, finding R2: ring bench at tt, 6 samples"):
     slope = table_slope(points)
     cost = max(step_cost(point) for point in points)
     shift = 3 * sigma_codes * slope * cost
@@ -111,7 +111,7 @@ def render(points, table, sigma_codes, sources):
         f"* table, costs at most {R3_LIMIT_PCT} % of drift.",
         f"*   slope of the table               {slope:.4f} SCODE per ICODE code (steepest segment)",
         f"*   drift cost of one SCODE step     {cost:.2f} % (largest of the corners)",
-        f"*   sigma of ICODE from mismatch     {sigma_codes:g} codes",
+        f"*   sigma of ICODE from mismatch     {sigma_codes:g} codes ({sigma_source})",
         f"*   3 sigma through the table        {shift:.2f} % of drift: the criterion {verdict}",
         "",
         "compose slope_table values " + " ".join(str(value) for value in table),
@@ -137,7 +137,8 @@ def main(argv):
         if len(set(names)) != len(names):
             raise TableError(f"a corner appears twice: {', '.join(names)}")
         table = build_table(points)
-        text, shift = render(points, table, args.sigma_codes, names)
+        source = "design review, finding R2: ring bench at tt, 6 samples" if args.sigma_codes == SIGMA_CODES else "given"
+        text, shift = render(points, table, args.sigma_codes, names, source)
     except TableError as error:
         print(f"slope_table: {error}", file=sys.stderr)
         return 1
