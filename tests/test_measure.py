@@ -333,3 +333,11 @@ def test_main_fails_on_missing_folder(tmp_path, monkeypatch, capsys):
     assert measure.main(["measure.py", "top"]) == 1
     assert "no such waveform" in capsys.readouterr().err
     assert measure.main(["measure.py", "bogus"]) == 2
+
+
+def test_value_at_interpolates_and_refuses_outside():
+    times, values = [0.0, 1e-6, 2e-6], [1.0, 3.0, 2.0]
+    assert measure.value_at(times, values, 0.5e-6) == pytest.approx(2.0)
+    assert measure.value_at(times, values, 1.5e-6) == pytest.approx(2.5)
+    with pytest.raises(measure.MeasureError, match="outside the run"):
+        measure.value_at(times, values, 2.5e-6)
