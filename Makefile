@@ -8,9 +8,9 @@ BLOCK_BENCHES := sensor chain dac dac_temp dac_step switch mirror ring
 
 .PHONY: all test pytest logic synth signoff pending blocks slope_table clean
 
-# Run the whole circuit at tt and show the trimmed clock
+# Run the whole circuit at tt and show the calibrated clock
 all:
-	@echo "make: whole circuit at tt (about 3 minutes)"
+	@echo "make: whole circuit at tt (about 75 s of CPU)"
 	@mkdir -p $(BUILD)
 	signoff sim $(CONFIG) top --corner tt > $(BUILD)/top_tt.log
 	@grep -E '^top tt:' $(BUILD)/top_tt.log | tr ',:' '\n\n' | grep -E '^ *(icode|icode_pass1|icode_pass2|scode|f_mhz|freq_err_pct|step_pct|power_mw)=' | sed 's/^ *//'
