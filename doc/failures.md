@@ -85,6 +85,50 @@ exploratory runs of those versions, which were not kept.
 - **The first slope ladder (k = 0.55 to 1.45) over-compensated**: drift at tt was 6.8 % with the
   default code, f rising with temperature. The fixed-VCTRL runs showed that ff needs k = 0.50, tt
   0.66 and ss 0.71. Fix: k = 0.46 + 0.04 SCODE with the default at 5; drift at tt is 1.53 %.
-- **Curvature of the tuning gain at ss.** The V->I's gain falls as VCTRL rises, so the
-  compensation is steeper cold than hot and ss keeps a 3.4 % bow at its best k. Open: a flatter
-  tuning gain or a smaller ring tempco is needed (see the pending list).
+- **Curvature of the tuning gain at ss, wrongly blamed on VCTRL.** The record first said that the
+  V->I's gain falls as VCTRL rises. A 9 x 6 grid of the core (VCTRL x temperature) at ss showed
+  the gain at the working point falling with temperature instead, 1.83 to 1.13 per V from -40 to
+  125 C, because the long V->I's transconductance follows mobility; straightening the curve along
+  VCTRL buys only 0.13 %. The fix is in the mirror section (degenerated V->I).
+- **A dead trial read as too fast.** The trim tested `f < target` on a measure that fails when
+  the clock is dead, so the branch fell to "too fast" and the code moved down, where the logic
+  would count 0 and move up. Its 20-cycle window after 120 ns could not see below 55.6 MHz. Fix:
+  every trial counts the rising edges in a fixed window (10 to 80 ns, three edges down to 43 MHz)
+  with interpolated times, and fewer than two edges count as 0 Hz (`benches/edges.inc`).
+- **Whole-circuit runs over their time on a slower machine.** A 480 ns trial took 19 to 25 s here
+  and 55 s alone on another machine of the same kind, so top, drift and push reached their
+  10-minute limits there. The DAC tree is three quarters of each transient; a larger time step
+  moves f (0.19 % at 200 ps, 1.2 % at 500 ps) and tolerances buy under 15 %. Fix: the ring is at
+  its final frequency from its first cycle after the operating point, so trials run 80 ns and only
+  the two final neighbours run 31 periods. top now takes 74 s at tt, drift 118 s.
+- **Benches that described other circuits.** switch measured lvt gates of w 2 and 4 at l 0.35 that
+  exist nowhere in the design, and chain fed VS through 100 ohm. Fix: switch measures each tree
+  level's devices as `analog/dac_gen.py` sizes them and the slope taps; chain takes VS from the
+  sensor on VREF.
+- **Two simulations of one bench side by side are refused** because they share an output folder,
+  and a mismatch run starts every sample at once. Fix: `--out` for each, `--samples 0` and `-j 2`
+  for single runs while designing.
+- **Trial logs listed every node.** Fix: `.option noinit` in `conditions.inc`, which survives
+  `reset`.
+- **The slope table's vector vanished.** A vector made by `compose` goes with its plot when the
+  trial plots are destroyed. Fix: the table is read inside pass 2, where it is used.
+
+## Layout
+
+- **Extracted ring 33 % slower than its schematic.** The first drawing ran the ring's outputs up and
+  down metal-3 columns from the PMOS drains through channels of gate tracks to the NMOS drains:
+  about 5 fF of wiring on each switching node (n1out 4.9, OUT 5.1, n3out 4.5 fF), against about
+  12 fF of gate and drain load. The ring row gave 64 MHz extracted against 94 MHz schematic at tt.
+  Fix: each stage is a column with its switch drains joined by a short metal-1 run, stripes kept
+  in li, the feedback across the top of the PMOS switches; 1.7 to 2.2 fF a node and 80.7 MHz. The
+  generator's own geometry leaves about 0.8 fF a node, so the redesigned ring carries a MIM load
+  that makes this a small share.
+- **Resistor heads drawn but not simulated.** The mirror's 160 um resistor drawn as 16 segments of
+  10 um gained 15 contact heads, and the extracted mirror drew 2.7 % less current. Fix: whole
+  segments of the schematic's length.
+- **Vias off the grid.** Vias centred on a 0.0025 um grid came out 0.255 um wide and got no cut,
+  which left n3out open in LVS. Fix: vias centred on the 0.01 um grid.
+- **Spacing slips.** A tighter ring pitch of 1.3 um broke diffusion and metal-2 spacing; a bar drawn
+  right to left lost its horizontal part; a drain column met its stripe through a 0.04 um neck; a
+  contact added beside a generator's own merged into one too long. Each was redrawn: pitch 1.6 um,
+  bars from min to max, widened ends, contacts only on li stripes.
