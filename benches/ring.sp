@@ -1,7 +1,7 @@
 * ring oscillator with mirror, buffer and divider load
 
 * Derive the supply from vdd so that the deck can step it with alterparam.
-.param vsupply={vdd} vcontrol=1.0
+.param vsupply={vdd} vcontrol=1.015
 
 * supply each block through its own ammeter
 vvdd vdd 0 {vsupply}
@@ -34,38 +34,38 @@ cclk clk 0 20f
 .save v(clk) i(vmirror) i(vring) i(vbuffer)
 
 .control
-* Measure 30 cycles by interpolated crossings after 100 ns of settling.
+* Measure 20 cycles by interpolated crossings after 60 ns of settling; 400 ns reaches down to 59 MHz.
 * Each run carries its frequency out in a variable, since a new plot drops the vectors.
 
 * step VCTRL at the corner's temperature
-alterparam vcontrol=0.95
+alterparam vcontrol=0.965
 reset
-tran 50p 560n
-meas tran t_start when v(clk)=0.9 rise=1 td=100n
-meas tran t_stop when v(clk)=0.9 rise=31 td=100n
-let f_run = 30/(t_stop-t_start)
+tran 100p 400n
+meas tran t_start when v(clk)=0.9 rise=1 td=60n
+meas tran t_stop when v(clk)=0.9 rise=21 td=60n
+let f_run = 20/(t_stop-t_start)
 set f_low = "$&f_run"
 
-alterparam vcontrol=1.05
+alterparam vcontrol=1.065
 reset
-tran 50p 560n
-meas tran t_start when v(clk)=0.9 rise=1 td=100n
-meas tran t_stop when v(clk)=0.9 rise=31 td=100n
-let f_run = 30/(t_stop-t_start)
+tran 100p 400n
+meas tran t_start when v(clk)=0.9 rise=1 td=60n
+meas tran t_stop when v(clk)=0.9 rise=21 td=60n
+let f_run = 20/(t_stop-t_start)
 set f_high = "$&f_run"
 
-* measure frequency, duty and currents at VCTRL = 1.00 V
-alterparam vcontrol=1.0
+* measure frequency, duty and currents at the working point, VCTRL = 1.015 V
+alterparam vcontrol=1.015
 reset
-tran 50p 560n
-meas tran t_start when v(clk)=0.9 rise=1 td=100n
-meas tran t_stop when v(clk)=0.9 rise=31 td=100n
+tran 100p 400n
+meas tran t_start when v(clk)=0.9 rise=1 td=60n
+meas tran t_stop when v(clk)=0.9 rise=21 td=60n
 meas tran t_fall_first when v(clk)=0.9 fall=1 td=t_start
 meas tran t_fall_last when v(clk)=0.9 fall=1 td=t_stop
 meas tran i_mirror avg i(vmirror) from=t_start to=t_stop
 meas tran i_ring avg i(vring) from=t_start to=t_stop
 meas tran i_buffer avg i(vbuffer) from=t_start to=t_stop
-let f_run = 30/(t_stop-t_start)
+let f_run = 20/(t_stop-t_start)
 let duty = 50*((t_fall_first-t_start)+(t_fall_last-t_stop))*f_run
 let ua_mirror = 1e6*i_mirror
 let ua_ring = 1e6*i_ring
@@ -81,50 +81,71 @@ set ua_total = "$&ua_total"
 * Sweep temperature; reset restores the deck's temperature, so set it after each reset.
 reset
 option temp=-40
-tran 50p 560n
-meas tran t_start when v(clk)=0.9 rise=1 td=100n
-meas tran t_stop when v(clk)=0.9 rise=31 td=100n
-let f_run = 30/(t_stop-t_start)
+tran 100p 400n
+meas tran t_start when v(clk)=0.9 rise=1 td=60n
+meas tran t_stop when v(clk)=0.9 rise=21 td=60n
+let f_run = 20/(t_stop-t_start)
 set f_cold = "$&f_run"
 
 reset
 option temp=27
-tran 50p 560n
-meas tran t_start when v(clk)=0.9 rise=1 td=100n
-meas tran t_stop when v(clk)=0.9 rise=31 td=100n
-let f_run = 30/(t_stop-t_start)
+tran 100p 400n
+meas tran t_start when v(clk)=0.9 rise=1 td=60n
+meas tran t_stop when v(clk)=0.9 rise=21 td=60n
+let f_run = 20/(t_stop-t_start)
 set f_room = "$&f_run"
 
 reset
 option temp=125
-tran 50p 640n
-meas tran t_start when v(clk)=0.9 rise=1 td=100n
-meas tran t_stop when v(clk)=0.9 rise=31 td=100n
-let f_run = 30/(t_stop-t_start)
+tran 100p 400n
+meas tran t_start when v(clk)=0.9 rise=1 td=60n
+meas tran t_stop when v(clk)=0.9 rise=21 td=60n
+let f_run = 20/(t_stop-t_start)
 set f_hot = "$&f_run"
 
-* step the supply at VCTRL = 1.00 V, back at the deck's temperature
+* step the supply at the working point, back at the deck's temperature
 alterparam vsupply=1.75
 reset
-tran 50p 560n
-meas tran t_start when v(clk)=0.9 rise=1 td=100n
-meas tran t_stop when v(clk)=0.9 rise=31 td=100n
-let f_run = 30/(t_stop-t_start)
+tran 100p 400n
+meas tran t_start when v(clk)=0.9 rise=1 td=60n
+meas tran t_stop when v(clk)=0.9 rise=21 td=60n
+let f_run = 20/(t_stop-t_start)
 set f_vlow = "$&f_run"
 
 alterparam vsupply=1.85
 reset
-tran 50p 560n
-meas tran t_start when v(clk)=0.9 rise=1 td=100n
-meas tran t_stop when v(clk)=0.9 rise=31 td=100n
-let f_run = 30/(t_stop-t_start)
+tran 100p 400n
+meas tran t_start when v(clk)=0.9 rise=1 td=60n
+meas tran t_stop when v(clk)=0.9 rise=21 td=60n
+let f_run = 20/(t_stop-t_start)
 set f_vhigh = "$&f_run"
 
-* Report the figures; pushing is half the 1.75..1.85 V span over its mean.
+* step the supply again at 27 C
+alterparam vsupply=1.75
+reset
+option temp=27
+tran 100p 400n
+meas tran t_start when v(clk)=0.9 rise=1 td=60n
+meas tran t_stop when v(clk)=0.9 rise=21 td=60n
+let f_run = 20/(t_stop-t_start)
+set f_room_vlow = "$&f_run"
+
+alterparam vsupply=1.85
+reset
+option temp=27
+tran 100p 400n
+meas tran t_start when v(clk)=0.9 rise=1 td=60n
+meas tran t_stop when v(clk)=0.9 rise=21 td=60n
+let f_run = 20/(t_stop-t_start)
+set f_room_vhigh = "$&f_run"
+
+* Report the figures; pushing is half the 1.75..1.85 V span over its mean, at the deck's
+* temperature and at 27 C.
 let ring_f_mhz = $f_mid/1e6
 let ring_s_per_v = ln($f_high/$f_low)/0.1
 let ring_tc_pct_per_k = 100*($f_hot - $f_cold)/$f_room/165
 let ring_push_pct = 100*($f_vhigh - $f_vlow)/($f_vhigh + $f_vlow)
+let ring_push_room_pct = 100*($f_room_vhigh - $f_room_vlow)/($f_room_vhigh + $f_room_vlow)
 let ring_duty_pct = $duty_mid
 let ring_ua = $ua_total
 let ring_mirror_ua = $ua_mirror
@@ -136,6 +157,7 @@ echo "ring_f_mhz = $&ring_f_mhz"
 echo "ring_s_per_v = $&ring_s_per_v"
 echo "ring_tc_pct_per_k = $&ring_tc_pct_per_k"
 echo "ring_push_pct = $&ring_push_pct"
+echo "ring_push_room_pct = $&ring_push_room_pct"
 echo "ring_duty_pct = $&ring_duty_pct"
 echo "ring_ua = $&ring_ua"
 echo "ring_mirror_ua = $&ring_mirror_ua"
