@@ -6,7 +6,7 @@ PYTHON ?= python3
 CORNERS := tt ss_cold ff_hot
 BLOCK_BENCHES := sensor chain dac dac_temp switch mirror ring
 
-.PHONY: all test pytest logic synth signoff pending blocks clean
+.PHONY: all test pytest logic synth signoff pending blocks grid ring_mismatch clean
 
 # Run the whole circuit at tt and show the trimmed clock
 all:
@@ -51,6 +51,32 @@ blocks:
 	  signoff sim $(CONFIG) $$bench --corner $$corner > $(BUILD)/blocks/$$bench.$$corner.log || exit 1; \
 	  grep -E "^$$bench " $(BUILD)/blocks/$$bench.$$corner.log; \
 	done; done
+
+# Map the core's frequency over VCTRL and temperature at each corner, outside CI
+grid:
+	@mkdir -p $(BUILD)/grid
+	@for corner in $(CORNERS); do \
+	  echo "make: grid at $$corner (about 1 minute)"; \
+	  signoff sim $(CONFIG) grid --corner $$corner --out $(BUILD)/grid/$$corner > $(BUILD)/grid/$$corner.log || exit 1; \
+	  figures=$$(grep -E '^grid ' $(BUILD)/grid/$$corner.log | tr ',' '\n' | grep -E 'grid_(vctrl|s|step|tc|slope|drift)_'); \
+	  test -n "$$figures" || { echo "make: grid at $$corner printed no figures"; exit 1; }; \
+	  echo "$$figures" | sed "s/^ */$$corner: /"; \
+	done
+
+# Run the ring bench over 20 mismatch samples at each corner and print sigma/mean of f
+ring_mismatch:
+	@mkdir -p $(BUILD)/ring_mismatch
+	@for corner in $(CORNERS); do \
+	  echo "make: ring mismatch at $$corner (20 samples, two at a time)"; \
+	  signoff sim $(CONFIG) ring --corner $$corner --samples 20 -j 2 --out $(BUILD)/ring_mismatch/$$corner \
+	    > $(BUILD)/ring_mismatch/$$corner.log || exit 1; \
+	  cat $(BUILD)/ring_mismatch/$$corner/spec/ring/$${corner}_sample_*/run.log | awk -v corner=$$corner \
+	    '$$1 == "ring_f_mhz" { n++; s += $$3; q += $$3*$$3 } \
+	     END { if (n < 20) { print "make: only " n " samples of ring_f_mhz at " corner; exit 1 } \
+	           m = s/n; sd = sqrt((q - n*m*m)/(n - 1)); \
+	           printf "%s: ring_f_mhz mean %.2f, sigma %.2f, sigma/mean %.2f %% over %d samples\n", corner, m, sd, 100*sd/m, n }' \
+	    || exit 1; \
+	done
 
 clean:
 	rm -rf $(BUILD)

@@ -9,7 +9,7 @@ xelp enl enb VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 p
 xeln enl enb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * Degenerate the V->I with poly so that its transconductance holds over temperature
-* and the tuning gain stays near 1.2 /V; 40 kohm against about 15 kohm of 1/gm.
+* and the tuning gain stays near 1.1 /V.
 * lvt for headroom at VCTRL 0.75 V; its width places the 100 MHz point at mid range
 xvi VBP VCTRL vis VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * 40 kohm
