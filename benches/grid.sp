@@ -42,7 +42,6 @@ foreach tc $temps
     let f_run = 10/(t_stop-t_start)
     set flist = ( $flist "$&f_run" )
     destroy $curplot
-
   end
 end
 
@@ -63,6 +62,7 @@ let target = ln(1e8)
 * Find the working point in each row, and S there from a parabola through three points
 let vwork = vector(ntemp)
 let swork = vector(ntemp)
+let complete = 1
 let it = 0
 while it < ntemp
   let base = it*nctrl
@@ -80,7 +80,8 @@ while it < ntemp
   end
   if found = 0
     echo "grid: no working point at the row's temperature"
-    let vwork[it] = 0
+    let vwork[it] = vgrid[0]
+    let complete = 0
   end
   let jc = floor((vwork[it] - vgrid[0])/vstep + 0.5)
   if jc < 1
@@ -154,18 +155,23 @@ let grid_slope_mv_per_k = 1e3*slope
 * Estimate the drift of a straight VCTRL through the working points at -40, 27 and 125 C
 let grid_drift_pct = vecmax(departure)
 
-echo "grid_vctrl_cold_v = $&grid_vctrl_cold_v"
-echo "grid_vctrl_room_v = $&grid_vctrl_room_v"
-echo "grid_vctrl_hot_v = $&grid_vctrl_hot_v"
-echo "grid_s_cold_per_v = $&grid_s_cold_per_v"
-echo "grid_s_room_per_v = $&grid_s_room_per_v"
-echo "grid_s_hot_per_v = $&grid_s_hot_per_v"
-echo "grid_s_spread_pct = $&grid_s_spread_pct"
-echo "grid_step_cold_pct = $&grid_step_cold_pct"
-echo "grid_step_room_pct = $&grid_step_room_pct"
-echo "grid_step_hot_pct = $&grid_step_hot_pct"
-echo "grid_tc_pct_per_k = $&grid_tc_pct_per_k"
-echo "grid_slope_mv_per_k = $&grid_slope_mv_per_k"
-echo "grid_drift_pct = $&grid_drift_pct"
+* Print no figure when a row has no working point
+if complete = 1
+  echo "grid_vctrl_cold_v = $&grid_vctrl_cold_v"
+  echo "grid_vctrl_room_v = $&grid_vctrl_room_v"
+  echo "grid_vctrl_hot_v = $&grid_vctrl_hot_v"
+  echo "grid_s_cold_per_v = $&grid_s_cold_per_v"
+  echo "grid_s_room_per_v = $&grid_s_room_per_v"
+  echo "grid_s_hot_per_v = $&grid_s_hot_per_v"
+  echo "grid_s_spread_pct = $&grid_s_spread_pct"
+  echo "grid_step_cold_pct = $&grid_step_cold_pct"
+  echo "grid_step_room_pct = $&grid_step_room_pct"
+  echo "grid_step_hot_pct = $&grid_step_hot_pct"
+  echo "grid_tc_pct_per_k = $&grid_tc_pct_per_k"
+  echo "grid_slope_mv_per_k = $&grid_slope_mv_per_k"
+  echo "grid_drift_pct = $&grid_drift_pct"
+else
+  echo "grid: no working point in every row, so no figures"
+end
 .endc
 .end
