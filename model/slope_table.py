@@ -8,9 +8,10 @@ from pathlib import Path
 
 CODES = 64
 SLOPE_CODES = 8
-# Mismatch spread of the pass-1 ICODE: the ring bench at tt, 6 samples, gives sigma(f) 6.5 %
-# at 1.09 % a code (design review, finding R2)
-SIGMA_CODES = 6.0
+# Mismatch spread of the pass-1 ICODE: 'make ring_mismatch' at tt, 20 samples, gives sigma(f)
+# 3.62 % at 0.94 % a code ('make grid' at tt)
+SIGMA_CODES = 3.9
+SIGMA_SOURCE = "ring bench at tt, 20 samples, 3.62 % at 0.94 % a code"
 # Review finding R3: 3 sigma of ICODE through the table may cost this much drift (percent)
 R3_LIMIT_PCT = 0.4
 
@@ -89,7 +90,7 @@ def step_cost(point):
     return max(sides)
 
 
-def render(points, table, sigma_codes, sources, sigma_source="design review, finding R2: ring bench at tt, 6 samples"):
+def render(points, table, sigma_codes, sources, sigma_source=SIGMA_SOURCE):
     slope = table_slope(points)
     cost = max(step_cost(point) for point in points)
     shift = 3 * sigma_codes * slope * cost
@@ -137,7 +138,7 @@ def main(argv):
         if len(set(names)) != len(names):
             raise TableError(f"a corner appears twice: {', '.join(names)}")
         table = build_table(points)
-        source = "design review, finding R2: ring bench at tt, 6 samples" if args.sigma_codes == SIGMA_CODES else "given"
+        source = SIGMA_SOURCE if args.sigma_codes == SIGMA_CODES else "given"
         text, shift = render(points, table, args.sigma_codes, names, source)
     except TableError as error:
         print(f"slope_table: {error}", file=sys.stderr)
