@@ -1,25 +1,28 @@
 # moltro drawn core
 
-# Device sizes: width um, length um, fingers (resistor: width, total length, segments)
+# Device sizes: width of a finger um, length um, fingers (resistor: width, total length, segments;
+# capacitor: width, length)
 array set size {
     sensor.p    {20 0.35 24}
     sensor.nl   {2.03 16 1}
     sensor.nn   {0.92 20 1}
-    mirror.vi   {0.46 6 1}
-    mirror.envi {1 0.15 1}
-    mirror.rs   {0.35 160 4}
-    mirror.dio  {4.4 1 1}
-    mirror.ens  {0.42 5.4 1}
-    mirror.pd   {3 0.5 1}
-    mirror.nd   {1 0.5 1}
-    ring.sp     {3 0.5 1}
+    mirror.inv  {0.42 0.15 1}
+    mirror.vi   {2 1 1}
+    mirror.r1   {0.35 40 2}
+    mirror.envi {2 0.15 1}
+    mirror.rs   {0.35 70 2}
+    mirror.ens  {0.42 6 1}
+    mirror.pd   {4 1 2}
+    mirror.nd   {2 1 2}
+    ring.inv    {0.42 0.15 1}
+    ring.sp     {4 1 2}
     ring.ip     {1.68 0.5 1}
-    ring.in     {0.84 0.5 1}
-    ring.sn     {1 0.5 1}
+    ring.in     {1.68 0.5 1}
+    ring.sn     {2 1 2}
     ring.ep     {0.42 0.15 1}
-    ring.en     {0.42 0.15 1}
-    ring.enb    {0.42 0.15 1}
+    ring.en     {1.68 0.15 1}
     ring.hold   {0.42 0.15 1}
+    ring.cap    {2.5 2.5}
     buffer.p1   {0.84 0.15 1}
     buffer.n1   {0.42 0.15 1}
     buffer.p2   {1.68 0.15 1}
@@ -374,22 +377,53 @@ proc pin {net index layer x0 y0 x1 y1} {
     port make $index
 }
 
-# Ring: a column for each stage, the EN devices to the left, hold and the enable inverter to the right
+# Paint a via stack from a landing of m1 up to m4, each via a step above the last
+proc stack {x y} {
+    set x [expr {round($x * 100) / 100.0}]
+    set y [expr {round($y * 100) / 100.0}]
+    set step 0.5
+    via1 $x $y
+    paintbox m2 [expr {$x - 0.15}] [expr {$y - 0.2}] [expr {$x + 0.15}] [expr {$y + $step + 0.2}]
+    paintbox via2 [expr {$x - 0.14}] [expr {$y + $step - 0.14}] [expr {$x + 0.14}] [expr {$y + $step + 0.14}]
+    paintbox m3 [expr {$x - 0.2}] [expr {$y + $step - 0.2}] [expr {$x + 0.2}] [expr {$y + 2 * $step + 0.2}]
+    # Draw via3 0.32 um wide: narrower gets no cut
+    paintbox via3 [expr {$x - 0.16}] [expr {$y + 2 * $step - 0.16}] [expr {$x + 0.16}] [expr {$y + 2 * $step + 0.16}]
+    paintbox m4 [expr {$x - 0.2}] [expr {$y + 2 * $step - 0.2}] [expr {$x + 0.2}] [expr {$y + 2 * $step + 0.2}]
+}
+
+# Draw a MIM capacitor into its own cell and return its plate's box, contact end up, in um
+proc capacitor {cell key} {
+    global size
+    lassign $size($key) w l
+    load $cell
+    sky130::sky130_fd_pr__cap_mim_m3_1_draw [dict merge [sky130::sky130_fd_pr__cap_mim_m3_1_defaults] [list w $w l $l]]
+    select top cell
+    lassign [box values] x0 y0 x1 y1
+    lassign [bbox_of mimcap $x0 $y0 $x1 $y1] cx0 cy0 cx1 cy1
+    # Turn by 270: x becomes y
+    return [list [expr {-$cy1}] $cx0 [expr {-$cy0}] $cx1 [expr {-$y1 / 200.0}] [expr {$x0 / 200.0}] [expr {-$y0 / 200.0}] [expr {$x1 / 200.0}]]
+}
+
+# Ring: a column for each stage with its capacitor over its PMOS source, the EN buffer at the ends
 proc draw_ring {} {
     global at size
     set at {}
     set cell ring
-    # Space the stages by the widest stage device
+    lassign [capacitor ring_cap ring.cap] px0 py0 px1 py1 bx0 by0 bx1 by1
+    set cap_width [expr {$bx1 - $bx0}]
+    # Space the stages by the widest stage device, or by the capacitor
     set widest 0
     foreach key {ring.sp ring.ip ring.in ring.sn} {
         lassign $size($key) w l fingers
         set widest [expr {max($widest, $fingers * ($l + 0.29) + 0.29)}]
     }
-    set pitch [expr {$widest + 0.52}]
+    set pitch [expr {max($widest + 0.52, $cap_width + 0.5)}]
     set xe 0.0
     foreach k {1 2 3} {set xs($k) [expr {$xe + $k * $pitch}]}
     set xh [expr {$xe + 4 * $pitch}]
-    set xi [expr {$xh + max(1.2, $widest / 2 + 0.75)}]
+    set side_step [expr {max(1.2, $widest / 2 + 0.75)}]
+    set xi [expr {$xh + $side_step}]
+    set xa [expr {$xe - $side_step}]
     lassign $size(ring.sp) wsp
     lassign $size(ring.ip) wip
     lassign $size(ring.in) win
@@ -406,24 +440,26 @@ proc draw_ring {} {
 
     # Place the PMOS sources between dummies, gates up
     put $cell dpl pfet_01v8_lvt ring.sp $xe $top_p up {VDD VDD} dummy
-    foreach k {1 2 3} {put $cell sp$k pfet_01v8_lvt ring.sp $xs($k) $top_p up [list p$k VDD]}
+    foreach k {1 2 3} {put $cell sp$k pfet_01v8_lvt ring.sp $xs($k) $top_p up [list VDD p$k]}
     put $cell dpr pfet_01v8_lvt ring.sp $xh $top_p up {VDD VDD} dummy
-    # Place the PMOS switches, the EN pull-up and the inverter's PMOS, gates down
+    # Place the PMOS switches, the EN pull-up and the EN buffer's PMOS, gates down
+    put $cell enlp pfet_01v8 ring.inv $xa $bottom_ip down {VDD enl}
     put $cell ep1 pfet_01v8 ring.ep $xe $bottom_ip down {VDD n1out}
     put $cell ip1 pfet_01v8_lvt ring.ip $xs(1) $bottom_ip down {p1 n1out} bare
     put $cell ip2 pfet_01v8_lvt ring.ip $xs(2) $bottom_ip down {p2 OUT} bare
     put $cell ip3 pfet_01v8_lvt ring.ip $xs(3) $bottom_ip down {p3 n3out} bare
-    put $cell enbp pfet_01v8 ring.enb $xi $bottom_ip down {enb VDD}
-    # Place the NMOS switches, the EN series device, hold and the inverter's NMOS, gates up
+    put $cell enbp pfet_01v8 ring.inv $xi $bottom_ip down {enb VDD}
+    # Place the NMOS switches, the EN series device, hold and the EN buffer's NMOS, gates up
+    put $cell enln nfet_01v8 ring.inv $xa $top_in up {VSS enl}
     put $cell en1 nfet_01v8 ring.en $xe $top_in up {n1 m1}
-    put $cell in1 nfet_01v8 ring.in $xs(1) $top_in up {m1 n1out} bare
-    put $cell in2 nfet_01v8 ring.in $xs(2) $top_in up {n2 OUT} bare
-    put $cell in3 nfet_01v8 ring.in $xs(3) $top_in up {n3 n3out} bare
+    put $cell in1 nfet_01v8_lvt ring.in $xs(1) $top_in up {m1 n1out} bare
+    put $cell in2 nfet_01v8_lvt ring.in $xs(2) $top_in up {n2 OUT} bare
+    put $cell in3 nfet_01v8_lvt ring.in $xs(3) $top_in up {n3 n3out} bare
     put $cell hold nfet_01v8 ring.hold $xh $top_in up {OUT VSS}
-    put $cell enbn nfet_01v8 ring.enb $xi $top_in up {enb VSS}
+    put $cell enbn nfet_01v8 ring.inv $xi $top_in up {enb VSS}
     # Place the NMOS sources between dummies, gates down
     put $cell dnl nfet_01v8 ring.sn $xe $bottom_n down {VSS VSS} dummy
-    foreach k {1 2 3} {put $cell sn$k nfet_01v8 ring.sn $xs($k) $bottom_n down [list n$k VSS]}
+    foreach k {1 2 3} {put $cell sn$k nfet_01v8 ring.sn $xs($k) $bottom_n down [list VSS n$k]}
     put $cell dnr nfet_01v8 ring.sn $xh $bottom_n down {VSS VSS} dummy
     load $cell
 
@@ -457,14 +493,15 @@ proc draw_ring {} {
         if {$k > 1} {drop $x0 $y0 1}
     }
     # Join stage 1's NMOS switch to the EN device beside it, and the EN pull-up and hold to the dummies
-    lassign [ends en1] e0 e1
-    paintbox m1 [expr {[lindex [stripes en1 m1] 0] - 0.115}] $e0 [expr {[lindex [stripes in1 m1] 0] + 0.115}] $e1
-    drop [lindex [stripes in1 m1] 0] $e0 1
+    set y [expr {[lindex [contacts in1] 0] - 0.06}]
+    paintbox m1 [expr {[lindex [stripes en1 m1] 0] - 0.115}] $y [expr {[lindex [stripes in1 m1] 0] + 0.115}] [expr {$y + 0.4}]
+    drop [lindex [stripes in1 m1] 0] $y 1
     link [lindex [stripes ep1 VDD] 0] [lindex [ends ep1] 1] [lindex [stripes dpl VDD] 0] [lindex [ends dpl] 0] $gap_p
     link [lindex [stripes hold VSS] 0] [lindex [ends hold] 0] [lindex [stripes dnr VSS] end] $top_n $gap_n
 
-    # Join each column's gates, and its two switch drains by a column set off from the gates
-    foreach {p n net side clear} {ep1 en1 EN 0 0 ip1 in1 n1out 1 0.44 ip2 in2 OUT 1 0.44 ip3 in3 n3out 1 0.44 enbp enbn enb -1 0.15} {
+    # Join each column's gates, and its two drains by a column set off from the gates
+    foreach {p n net side clear} {ep1 en1 - 0 0 ip1 in1 n1out 1 0.44 ip2 in2 OUT 1 0.44 ip3 in3 n3out 1 0.44
+        enbp enbn enb -1 0.15 enlp enln enl 1 0.15} {
         lassign [pad $p] a0 b0 a1
         lassign [pad $n] - - - c1
         set gate($p) [expr {($a0 + $a1) / 2}]
@@ -474,15 +511,17 @@ proc draw_ring {} {
         set outer [expr {$edge + $side * 0.26}]
         set column($net) [expr {$edge + $side * 0.13}]
         # Reach a bare stripe where its li begins
-        set which [expr {$side > 0 ? "contacts" : "ends"}]
-        set yn [expr {[lindex [$which $n] 1] + ($side > 0 ? 0.06 : 0)}]
-        set yp [expr {[lindex [$which $p] 0] - ($side > 0 ? 0.06 : 0)}]
+        set bare [string match i? [string range $p 0 1]]
+        set which [expr {$bare ? "contacts" : "ends"}]
+        set yn [expr {[lindex [$which $n] 1] + ($bare ? 0.06 : 0)}]
+        set yp [expr {[lindex [$which $p] 0] - ($bare ? 0.06 : 0)}]
         paintbox m1 $edge $yn $outer $yp
+        set column_low($net) $yn
         # Widen each end over its drain stripe, so that no neck narrower than a stripe joins them
         set stripe [lindex [stripes $p $net] 0]
         foreach y [list $yn $yp] inward {-0.23 0.23} {
             paintbox m1 [expr {$stripe - $side * 0.115}] $y $outer [expr {$y + $inward}]
-            if {$side > 0} {drop $stripe $y [expr {$inward > 0 ? 1 : -1}]}
+            if {$bare} {drop $stripe $y [expr {$inward > 0 ? 1 : -1}]}
         }
     }
     # Feed each stage's output to the next stage's gates along the PMOS switch pads, enb to hold
@@ -508,18 +547,43 @@ proc draw_ring {} {
     set x [lindex [stripes ep1 n1out] 0]
     paintbox m1 [expr {$x - 0.115}] $y [expr {[lindex [stripes ip1 n1out] 0] + 0.115}] [expr {$y + 0.23}]
     paintbox m1 [expr {$x - 0.115}] [lindex [ends ep1] 0] [expr {$x + 0.115}] $y
-    set y [expr {[lindex [ends hold] 0] + 0.13}]
-    hop [lindex [stripes in2 OUT] 0] [lindex [stripes hold OUT] 0] $y
-    drop [lindex [stripes in2 OUT] 0] [expr {$y - 0.145}] 1
-    pin OUT 3 metal2 [lindex [stripes in2 OUT] 0] [expr {$y - 0.15}] [lindex [stripes hold OUT] 0] [expr {$y + 0.15}]
-    # Run EN round the outside from the EN devices' gates to the inverter's
-    set left [expr {$xe - max(0.9, $widest / 2 + 0.4)}]
-    set right [expr {$xi + 0.9}]
+    set x0 $column(OUT)
+    set x1 [lindex [stripes hold OUT] 0]
+    set y0 [expr {round(($column_low(OUT) + 0.2) * 100) / 100.0}]
+    set y1 [expr {[lindex [ends hold] 0] + 0.13}]
+    via1 $x0 $y0
+    via1 $x1 $y1
+    paintbox m2 [expr {$x0 - 0.2}] [expr {$y0 - 0.15}] [expr {$x1 + 0.15}] [expr {$y0 + 0.15}]
+    paintbox m2 [expr {$x1 - 0.15}] [expr {$y0 - 0.15}] [expr {$x1 + 0.15}] $y1
+    paintbox m2 [expr {$x1 - 0.2}] [expr {$y1 - 0.2}] [expr {$x1 + 0.2}] [expr {$y1 + 0.2}]
+    pin OUT 3 metal2 $x0 [expr {$y0 - 0.15}] $x1 [expr {$y0 + 0.15}]
+    # Feed enl to the EN devices' gates beside its buffer
+    paintbox m1 [expr {$column(enl) - 0.13}] [expr {$middle - 0.115}] $gate(ep1) [expr {$middle + 0.115}]
+    # Run enb round the outside from its buffer's drain to the enl buffer's gates
+    set left [expr {$xa - 0.9}]
     set low [expr {[lindex [pad sn1] 1] - 0.4}]
-    link $gate(ep1) $middle $left $low $middle
-    link $right $low $gate(enbp) $middle $middle
+    set right [lindex [stripes enbn enb] 0]
+    link $gate(enlp) $middle $left $low $middle
+    paintbox m1 [expr {$right - 0.115}] [expr {$low - 0.115}] [expr {$right + 0.115}] [lindex [ends enbn] 0]
     paintbox m1 [expr {$left - 0.115}] [expr {$low - 0.115}] [expr {$right + 0.115}] [expr {$low + 0.115}]
-    pin EN 6 metal1 $left [expr {$low - 0.115}] $right [expr {$low + 0.115}]
+    pin EN 6 metal1 [expr {$gate(enbp) - 0.13}] $c1 [expr {$gate(enbp) + 0.13}] $b0
+
+    # Place each stage's capacitor over its PMOS source, and stack its node up to the top plate
+    set cap_center [expr {-$wsp / 2}]
+    set oy [expr {$cap_center - ($py0 + $py1) / 2}]
+    foreach k {1 2 3} net {n1out OUT n3out} {
+        set ox [expr {$xs($k) - ($px0 + $px1) / 2}]
+        box values [u $ox] [u $oy] [u $ox] [u $oy]
+        getcell ring_cap 270 child 0 0
+        stack $column($net) $middle
+        paintbox m4 [expr {$column($net) - 0.2}] [expr {$middle + 1.0}] [expr {$column($net) + 0.2}] [expr {$oy + ($py0 + $py1) / 2}]
+    }
+    # Join the bottom plates into one: the kit keeps separate plates 1.2 um apart
+    set plate_top [expr {$oy + $by1}]
+    set plate_bottom [expr {$oy + $by0}]
+    set plate_left [expr {$xs(1) - ($px0 + $px1) / 2 + $bx0}]
+    set plate_right [expr {$xs(3) - ($px0 + $px1) / 2 + $bx1}]
+    paintbox m3 $plate_left $plate_bottom $plate_right $plate_top
 
     # Lay the rings, run VDD and VSS on metal 2 across the source rows to them
     select top cell
@@ -536,17 +600,25 @@ proc draw_ring {} {
     foreach net {VDD VSS} row {sp sn} x0 [list $nx0 $px0] x1 [list $nx1 $px1] index {4 5} {
         lassign [ends ${row}1] e0 e1
         set y [expr {($e0 + $e1) / 2}]
+        set rail($net) $y
         tie $x0 $y
         tie $x1 $y
-        set inverter [expr {$net eq "VDD" ? "enbp" : "enbn"}]
-        set x [lindex [stripes $inverter $net] 0]
-        paintbox m1 [expr {$x - 0.115}] $y [expr {$x + 0.115}] [lindex [ends $inverter] [expr {$net eq "VDD"}]]
-        foreach dev [list $inverter d[string index $row 1]l ${row}1 ${row}2 ${row}3 d[string index $row 1]r] {
+        set buffers [expr {$net eq "VDD" ? {enlp enbp} : {enln enbn}}]
+        foreach buffer $buffers {
+            set x [lindex [stripes $buffer $net] 0]
+            paintbox m1 [expr {$x - 0.115}] $y [expr {$x + 0.115}] [lindex [ends $buffer] [expr {$net eq "VDD"}]]
+        }
+        foreach dev [list {*}$buffers d[string index $row 1]l ${row}1 ${row}2 ${row}3 d[string index $row 1]r] {
             foreach x [stripes $dev $net] {via1 $x $y}
         }
         paintbox m2 [expr {$x0 - 0.2}] [expr {$y - 0.15}] [expr {$x1 + 0.2}] [expr {$y + 0.15}]
         pin $net $index metal2 $x0 [expr {$y - 0.15}] $x1 [expr {$y + 0.15}]
     }
+    # Run the bottom plates down the right side to the VSS rail
+    set x [expr {$px1 - 0.6}]
+    paintbox m3 $plate_right $plate_bottom [expr {$x + 0.25}] $plate_top
+    paintbox m3 [expr {$x - 0.25}] [expr {$rail(VSS) - 0.25}] [expr {$x + 0.25}] $plate_top
+    paintbox via2 [expr {$x - 0.14}] [expr {$rail(VSS) - 0.14}] [expr {$x + 0.14}] [expr {$rail(VSS) + 0.14}]
     select top cell
     lassign [box values] x0 y0 x1 y1
     puts "layout: ring [format %.2f [expr {($x1 - $x0) / 200.0}]] x [format %.2f [expr {($y1 - $y0) / 200.0}]] um"
@@ -569,35 +641,40 @@ set sensor {
     {column VS right}
 }
 
-# Mirror: matched diodes between dummies, V->I, supply share and its poly
+# Mirror: EN buffer, matched diodes between dummies, V->I, supply share and their poly
 set mirror {
-    {channel {VDD} {VBP}}
+    {channel {VBP} {VDD} {EN} {enb}}
     {row up pack 0.4 {
+        {eip pfet_01v8 mirror.inv VDD enb EN}
+        {elp pfet_01v8 mirror.inv VDD enl enb}
         {dl pfet_01v8_lvt mirror.pd VDD VDD VDD dummy}
-        {pd pfet_01v8_lvt mirror.pd VBP VDD VBP}
+        {pd pfet_01v8_lvt mirror.pd VDD VBP VBP}
         {pc pfet_01v8_lvt mirror.pd VDD VBN VBP}
         {dr pfet_01v8_lvt mirror.pd VDD VDD VDD dummy}}}
-    {channel {VDD} {VBP} {VBN}}
+    {channel {VDD} {VBP} {VBN} {enb} {enl}}
     {well}
-    {channel {EN} {VSS} {VBN}}
+    {channel {EN} {enb} {enl} {VBN} {VSS}}
     {row up pack 0.6 {
+        {ein nfet_01v8 mirror.inv VSS enb EN}
+        {eln nfet_01v8 mirror.inv VSS enl enb}
         {dnl nfet_01v8 mirror.nd VSS VSS VSS dummy}
-        {nd nfet_01v8 mirror.nd VBN VSS VBN}
+        {nd nfet_01v8 mirror.nd VSS VBN VBN}
         {dnr nfet_01v8 mirror.nd VSS VSS VSS dummy}
-        {envi nfet_01v8 mirror.envi vis VSS EN}
-        {ens nfet_01v8 mirror.ens rd VSS EN}}}
-    {channel {VBN} {vis} {rd} {VSS}}
-    {channel {rs} {VCTRL}}
+        {envi nfet_01v8 mirror.envi VSS vr1 enl}
+        {ens nfet_01v8 mirror.ens VSS rs enl}}}
+    {channel {VSS} {enb} {enl} {VBN} {vr1} {rs}}
+    {channel {VCTRL}}
+    {row up pack 0.8 {{vi nfet_01v8_lvt mirror.vi vis VBP VCTRL}}}
+    {channel {VBP} {vis} {vr1} {rs}}
     {row up pack 0.8 {
-        {vi nfet_01v8_lvt mirror.vi VBP vis VCTRL}
-        {dio nfet_01v8_lvt mirror.dio rs rd rs}}}
-    {channel {VBP} {vis} {rs} {rd}}
-    {channel {VBP} {rs}}
-    {row up pack 0.8 {{rs res_high_po_0p35 mirror.rs VBP rs -}}}
+        {r1 res_high_po_0p35 mirror.r1 vis vr1 -}
+        {rs res_high_po_0p35 mirror.rs VBP rs -}}}
     {column VBP right}
     {column VBN right}
-    {column vis right}
-    {column rd right}
+    {column EN right}
+    {column enb right}
+    {column enl right}
+    {column vr1 right}
     {column rs right}
 }
 
