@@ -1,7 +1,9 @@
 * ring cell: frequency at a fixed bias
 
-* Bias each rail's sources through 200 kohm into a diode of their size, about 6 uA as the mirror gives at VCTRL = 1.0 V.
-.param rbias=200k
+* Bias each rail's sources through a resistor into a diode of their size, at the current that each
+* of the mirror's diodes carries at the working point: VCTRL = 1.1 V, tt, where the drawn core runs
+* at about 100 MHz (16.5 uA, VBP 1.07 V, VBN 0.76 V, schematic mirror bench).
+.param rbp=65k rbn=63k
 
 vvdd vdd 0 {vdd}
 vring vdd vdd_ring 0
@@ -11,10 +13,10 @@ ven en_src 0 pwl(0 0 3n 0 3.05n {vdd})
 ren en_src en 1k
 
 * bias diodes, the mirror's sizes
-xbp vbp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
-rbp vbp 0 {rbias}
-xbn vbn vbn 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-rbn vdd vbn {rbias}
+xbp vbp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+rbp vbp 0 {rbp}
+xbn vbn vbn 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+rbn vdd vbn {rbn}
 * wire estimates 4 fF each
 cw_vbp vbp 0 4f
 cw_vbn vbn 0 4f

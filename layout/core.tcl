@@ -12,13 +12,13 @@ array set size {
     mirror.envi {2 0.15 1}
     mirror.rs   {0.35 70 2}
     mirror.ens  {0.42 6 1}
-    mirror.pd   {4 1 2}
-    mirror.nd   {2 1 2}
+    mirror.pd   {8 1 1}
+    mirror.nd   {4 1 1}
     ring.inv    {0.42 0.15 1}
-    ring.sp     {4 1 2}
+    ring.sp     {8 1 1}
     ring.ip     {1.68 0.5 1}
     ring.in     {1.68 0.5 1}
-    ring.sn     {2 1 2}
+    ring.sn     {4 1 1}
     ring.ep     {0.42 0.15 1}
     ring.en     {1.68 0.15 1}
     ring.hold   {0.42 0.15 1}
@@ -396,7 +396,7 @@ proc capacitor {cell key} {
     global size
     lassign $size($key) w l
     load $cell
-    sky130::sky130_fd_pr__cap_mim_m3_1_draw [dict merge [sky130::sky130_fd_pr__cap_mim_m3_1_defaults] [list w $w l $l]]
+    sky130::sky130_fd_pr__cap_mim_m3_1_draw [dict merge [sky130::sky130_fd_pr__cap_mim_m3_1_defaults] [list w $w l $l ccov 10]]
     select top cell
     lassign [box values] x0 y0 x1 y1
     lassign [bbox_of mimcap $x0 $y0 $x1 $y1] cx0 cy0 cx1 cy1
@@ -411,13 +411,13 @@ proc draw_ring {} {
     set cell ring
     lassign [capacitor ring_cap ring.cap] px0 py0 px1 py1 bx0 by0 bx1 by1
     set cap_width [expr {$bx1 - $bx0}]
-    # Space the stages by the widest stage device, or by the capacitor
+    # Space the stages by the widest stage device, or by the capacitors of stages 1 and 3
     set widest 0
     foreach key {ring.sp ring.ip ring.in ring.sn} {
         lassign $size($key) w l fingers
         set widest [expr {max($widest, $fingers * ($l + 0.29) + 0.29)}]
     }
-    set pitch [expr {max($widest + 0.52, $cap_width + 0.5)}]
+    set pitch [expr {max($widest + 0.52, ($cap_width + 0.5) / 2)}]
     set xe 0.0
     foreach k {1 2 3} {set xs($k) [expr {$xe + $k * $pitch}]}
     set xh [expr {$xe + 4 * $pitch}]
@@ -568,22 +568,30 @@ proc draw_ring {} {
     paintbox m1 [expr {$left - 0.115}] [expr {$low - 0.115}] [expr {$right + 0.115}] [expr {$low + 0.115}]
     pin EN 6 metal1 [expr {$gate(enbp) - 0.13}] $c1 [expr {$gate(enbp) + 0.13}] $b0
 
-    # Place each stage's capacitor over its PMOS source, and stack its node up to the top plate
-    set cap_center [expr {-$wsp / 2}]
-    set oy [expr {$cap_center - ($py0 + $py1) / 2}]
-    foreach k {1 2 3} net {n1out OUT n3out} {
+    # Place the capacitors over the PMOS sources, stages 1 and 3 low, stage 2 high between them
+    set low_y [expr {-$wsp - $by0}]
+    set high_y [expr {$low_y + $by1 - $by0 + 0.15}]
+    foreach k {1 2 3} net {n1out OUT n3out} oy [list $low_y $high_y $low_y] {
         set ox [expr {$xs($k) - ($px0 + $px1) / 2}]
         box values [u $ox] [u $oy] [u $ox] [u $oy]
         getcell ring_cap 270 child 0 0
+        # Stack the node up to metal 4 and run it into the top plate
         stack $column($net) $middle
-        paintbox m4 [expr {$column($net) - 0.2}] [expr {$middle + 1.0}] [expr {$column($net) + 0.2}] [expr {$oy + ($py0 + $py1) / 2}]
+        set x [expr {$k == 2 ? $xs(2) : $column($net)}]
+        set y [expr {$middle + 1.0}]
+        paintbox m4 [expr {min($x, $column($net)) - 0.2}] [expr {$y - 0.2}] [expr {max($x, $column($net)) + 0.2}] [expr {$y + 0.2}]
+        paintbox m4 [expr {$x - 0.2}] $y [expr {$x + 0.2}] [expr {$oy + ($py0 + $py1) / 2}]
     }
     # Join the bottom plates into one: the kit keeps separate plates 1.2 um apart
-    set plate_top [expr {$oy + $by1}]
-    set plate_bottom [expr {$oy + $by0}]
+    set plate_top [expr {$high_y + $by1}]
+    set plate_bottom [expr {$low_y + $by0}]
     set plate_left [expr {$xs(1) - ($px0 + $px1) / 2 + $bx0}]
     set plate_right [expr {$xs(3) - ($px0 + $px1) / 2 + $bx1}]
     paintbox m3 $plate_left $plate_bottom $plate_right $plate_top
+    # Clear the plate under stage 2's lead between the low capacitors
+    set gap [expr {$pitch - ($bx1 - $bx0) / 2}]
+    box values [u [expr {$xs(2) - $gap}]] [u $plate_bottom] [u [expr {$xs(2) + $gap}]] [u [expr {$high_y + $by0}]]
+    erase m3
 
     # Lay the rings, run VDD and VSS on metal 2 across the source rows to them
     select top cell
