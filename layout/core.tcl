@@ -8,7 +8,7 @@ array set size {
     sensor.nn   {0.92 20 1}
     mirror.inv  {0.42 0.15 1}
     mirror.vi   {2 1 1}
-    mirror.r1   {0.35 40 2}
+    mirror.r1   {0.35 40 1}
     mirror.envi {2 0.15 1}
     mirror.rs   {0.35 70 2}
     mirror.ens  {0.42 6 1}
@@ -66,7 +66,7 @@ proc device {cell model key side kind} {
         lassign [box values] x0 y0 x1 y1
         lassign [bbox_of xpolycontact $x0 1 $x1 $y1] cx0 ty0 cx1 ty1
         lassign [bbox_of xpolycontact $x0 $y0 $x1 -1] - by0 - by1
-        set pitch [expr {($cx1 - $cx0 - $w) / ($fingers - 1)}]
+        set pitch [expr {$fingers > 1 ? ($cx1 - $cx0 - $w) / ($fingers - 1) : 0}]
         set xs {}
         for {set k 0} {$k < $fingers} {incr k} {lappend xs [expr {$cx0 + $w / 2 + $k * $pitch}]}
         # Join the segments in series, bottom then top
@@ -78,7 +78,8 @@ proc device {cell model key side kind} {
         }
         set gates [list [lindex $xs 0] [lindex $xs end]]
         return [dict create bbox [lmap v [list $x0 $y0 $x1 $y1] {expr {$v / 200.0}}] \
-            stripes {} cy {0 0} gates $gates gy [list $ty0 $ty1] resistor 1]
+            stripes {} cy {0 0} gates $gates gy [list $ty0 $ty1] resistor 1 \
+            by [expr {$fingers % 2 ? [list $by0 $by1] : [list $ty0 $ty1]}]]
     }
     set params [dict merge [sky130::sky130_fd_pr__${model}_defaults] \
         [list w $w l $l nf $fingers guard 0 topc $gates_top botc [expr {!$gates_top}]]]
@@ -218,8 +219,16 @@ proc draw_cell {name plan ports well_net} {
         }
         set k 0
         foreach x [dict get $d gates] {
-            if {[dict get $d resistor]} {set net [expr {$k ? $right : $left}]} else {set net $gate}
-            lappend terminals [list [expr {$ox + $x}] [expr {$oy + [tcl::mathop::+ {*}[dict get $d gy]] / 2}] $net gate]
+            set kind gate
+            set gy [dict get $d gy]
+            if {[dict get $d resistor]} {
+                set net [expr {$k ? $right : $left}]
+                # End an odd count of segments at the bottom
+                if {$k && [dict get $d by] ne $gy} {set gy [dict get $d by]; set kind sd}
+            } else {
+                set net $gate
+            }
+            lappend terminals [list [expr {$ox + $x}] [expr {$oy + [tcl::mathop::+ {*}$gy] / 2}] $net $kind]
             incr k
         }
         foreach terminal $terminals {
@@ -673,10 +682,11 @@ set mirror {
     {channel {VSS} {enb} {enl} {VBN} {vr1} {rs}}
     {channel {VCTRL}}
     {row up pack 0.8 {{vi nfet_01v8_lvt mirror.vi vis VBP VCTRL}}}
-    {channel {VBP} {vis} {vr1} {rs}}
+    {channel {VBP} {vis} {rs}}
     {row up pack 0.8 {
         {r1 res_high_po_0p35 mirror.r1 vis vr1 -}
         {rs res_high_po_0p35 mirror.rs VBP rs -}}}
+    {channel {vr1}}
     {column VBP right}
     {column VBN right}
     {column EN right}
