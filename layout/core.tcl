@@ -29,11 +29,6 @@ array set size {
     buffer.n2   {0.84 0.15 1}
 }
 
-# Wiring pitch: m2 tracks across, m3 columns down
-set track 0.55
-set margin 0.3
-set column_pitch 0.8
-
 snap internal
 proc u {x} {return [expr {round($x * 200)}]}
 proc paintbox {layer x0 y0 x1 y1} {
@@ -110,220 +105,11 @@ proc device {cell model key side kind} {
         pad [list [expr {$px0 - 0.06}] [expr {$py0 - 0.03}] [expr {$px1 + 0.06}] [expr {$py1 + 0.03}]]]
 }
 
-# Paint a tap stack from a ring's li up to a track's m2
+# Paint a tap stack from a ring's li up to a rail's m2
 proc tie {x y} {
     paintbox mcon [expr {$x - 0.085}] [expr {$y - 0.13}] [expr {$x + 0.085}] [expr {$y + 0.13}]
     paintbox m1 [expr {$x - 0.13}] [expr {$y - 0.2}] [expr {$x + 0.13}] [expr {$y + 0.2}]
     paintbox via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
-}
-
-# Find the channel next above or below a row
-proc channel_of {channels row where} {
-    set found {}
-    foreach channel $channels {
-        set index [lindex $channel 0]
-        if {$where eq "above" && $index == $row} {set found $channel}
-        if {$where eq "below" && $index == $row + 1} {return $channel}
-    }
-    return $found
-}
-
-# Draw a cell from its plan: channels of tracks, rows of devices, the well edge, columns
-proc draw_cell {name plan ports well_net} {
-    global track margin column_pitch
-    # Draw the devices first, for their sizes
-    set info {}
-    foreach item $plan {
-        if {[lindex $item 0] ne "row"} continue
-        lassign $item - side mode spacing devices
-        foreach entry $devices {
-            if {$entry eq "-"} continue
-            lassign $entry dev model key left right gate dummy
-            dict set info $dev [device ${name}_$dev $model $key $side $dummy]
-            dict set info $dev entry $entry
-        }
-    }
-    load $name
-
-    # Stack the plan from the top down
-    set y 0.0
-    set channels {}
-    set rows {}
-    set placed {}
-    set break_y 0
-    set xmin 1e9
-    set xmax -1e9
-    foreach item $plan {
-        switch [lindex $item 0] {
-            channel {
-                set lines [lrange $item 1 end]
-                set ys {}
-                set line_y [expr {$y - $margin - $track / 2}]
-                foreach line $lines {lappend ys $line_y; set line_y [expr {$line_y - $track}]}
-                lappend channels [list [expr {[llength $rows]}] $lines $ys]
-                set y [expr {$y - 2 * $margin - [llength $lines] * $track}]
-            }
-            well {
-                set break_y [expr {$y - 0.7}]
-                set y [expr {$y - 1.4}]
-            }
-            row {
-                lassign $item - side mode spacing devices
-                set height 0
-                foreach entry $devices {
-                    if {$entry eq "-"} continue
-                    lassign [dict get $info [lindex $entry 0] bbox] x0 y0 x1 y1
-                    set height [expr {max($height, $y1 - $y0)}]
-                }
-                set center [expr {$y - $height / 2}]
-                set cursor 0.0
-                set slot 0
-                foreach entry $devices {
-                    if {$entry ne "-"} {
-                        set dev [lindex $entry 0]
-                        lassign [dict get $info $dev bbox] x0 y0 x1 y1
-                        if {$mode eq "slot"} {
-                            set ox [expr {$slot * $spacing}]
-                        } else {
-                            set ox [expr {$cursor - $x0}]
-                            set cursor [expr {$ox + $x1 + $spacing}]
-                        }
-                        set oy [expr {$center - ($y0 + $y1) / 2}]
-                        box values [u $ox] [u $oy] [u $ox] [u $oy]
-                        getcell ${name}_$dev child 0 0
-                        dict set placed $dev [list $ox $oy $side [llength $rows]]
-                        set xmin [expr {min($xmin, $ox + $x0)}]
-                        set xmax [expr {max($xmax, $ox + $x1)}]
-                    }
-                    incr slot
-                }
-                lappend rows [list $side [expr {$y}] [expr {$y - $height}]]
-                set y [expr {$y - $height}]
-            }
-        }
-    }
-    set bottom $y
-
-    # Run each terminal to the line of its net
-    set tracks {}
-    dict for {dev where} $placed {
-        lassign $where ox oy side row
-        set d [dict get $info $dev]
-        lassign [dict get $d entry] - - - left right gate
-        set terminals {}
-        set k 0
-        foreach x [dict get $d stripes] {
-            set net [expr {$k % 2 ? $right : $left}]
-            lappend terminals [list [expr {$ox + $x}] [expr {$oy + [tcl::mathop::+ {*}[dict get $d cy]] / 2}] $net sd]
-            incr k
-        }
-        set k 0
-        foreach x [dict get $d gates] {
-            set kind gate
-            set gy [dict get $d gy]
-            if {[dict get $d resistor]} {
-                set net [expr {$k ? $right : $left}]
-                # End an odd count of segments at the bottom
-                if {$k && [dict get $d by] ne $gy} {set gy [dict get $d by]; set kind sd}
-            } else {
-                set net $gate
-            }
-            lappend terminals [list [expr {$ox + $x}] [expr {$oy + [tcl::mathop::+ {*}$gy] / 2}] $net $kind]
-            incr k
-        }
-        foreach terminal $terminals {
-            lassign $terminal x ty net kind
-            set toward [expr {($kind eq "gate") == ($side eq "up") ? "above" : "below"}]
-            set channel [channel_of $channels $row $toward]
-            if {$channel eq ""} {error "$name $dev: no channel $toward"}
-            lassign $channel - lines ys
-            set found 0
-            foreach line $lines line_y $ys {
-                if {[lsearch -exact $line $net] < 0} continue
-                set reach [expr {$toward eq "above" ? $line_y + 0.2 : $line_y - 0.2}]
-                paintbox m1 [expr {$x - 0.13}] $ty [expr {$x + 0.13}] $reach
-                paintbox via1 [expr {$x - 0.13}] [expr {$line_y - 0.13}] [expr {$x + 0.13}] [expr {$line_y + 0.13}]
-                dict lappend tracks [list $net $line_y] $x
-                set found 1
-            }
-            if {!$found} {error "$name $dev: net $net has no line $toward"}
-        }
-    }
-
-    # Place the columns that join one net's tracks
-    set columns {}
-    set right [expr {$xmax + 1.0}]
-    foreach item $plan {
-        if {[lindex $item 0] ne "column"} continue
-        lassign $item - net at
-        if {$at eq "right"} {
-            set x $right
-            set right [expr {$right + $column_pitch}]
-        } else {
-            lassign $at dev k
-            lassign [dict get $placed $dev] ox
-            set x [expr {$ox + [lindex [dict get $info $dev stripes] $k]}]
-        }
-        dict set columns $net $x
-        set xmax [expr {max($xmax, $x + 0.2)}]
-    }
-    dict for {key xs} $tracks {
-        lassign $key net line_y
-        if {[dict exists $columns $net]} {dict lappend tracks $key [dict get $columns $net]}
-        set xmin [expr {min($xmin, [tcl::mathfunc::min {*}$xs] - 0.2)}]
-    }
-
-    # Lay the rings around the devices
-    set top 0.0
-    set nring [list [expr {$xmin - 1.0}] $break_y [expr {$xmax + 1.0}] [expr {$top + 0.6}]]
-    set pring [list [expr {$xmin - 2.3}] [expr {$bottom - 0.9}] [expr {$xmax + 2.3}] [expr {$top + 1.9}]]
-    lassign $nring nx0 ny0 nx1 ny1
-    paintbox nwell $nx0 $ny0 $nx1 $ny1
-    box values [u $nx0] [u $ny0] [u $nx1] [u $ny1]
-    sky130::nwell_draw
-    lassign $pring px0 py0 px1 py1
-    box values [u $px0] [u $py0] [u $px1] [u $py1]
-    sky130::subconn_guard_draw
-
-    # Paint the tracks, tie the supplies to their rings, drop vias to the columns
-    set labelled {}
-    dict for {key xs} $tracks {
-        lassign $key net line_y
-        set x0 [expr {[tcl::mathfunc::min {*}$xs] - 0.2}]
-        set x1 [expr {[tcl::mathfunc::max {*}$xs] + 0.2}]
-        if {$net eq $well_net && $line_y > $break_y} {
-            tie $nx0 $line_y
-            set x0 [expr {$nx0 - 0.2}]
-        } elseif {$net eq "VSS"} {
-            tie $px0 $line_y
-            set x0 [expr {$px0 - 0.2}]
-        }
-        paintbox m2 $x0 [expr {$line_y - 0.15}] $x1 [expr {$line_y + 0.15}]
-        if {[dict exists $columns $net]} {
-            set x [dict get $columns $net]
-            paintbox via2 [expr {$x - 0.14}] [expr {$line_y - 0.14}] [expr {$x + 0.14}] [expr {$line_y + 0.14}]
-            dict lappend spans $net $line_y
-        }
-        set index [lsearch -exact $ports $net]
-        if {$index >= 0 && ![dict exists $labelled $net]} {
-            box values [u $x0] [u [expr {$line_y - 0.15}]] [u $x1] [u [expr {$line_y + 0.15}]]
-            label $net c metal2
-            port make [expr {$index + 1}]
-            dict set labelled $net 1
-        }
-    }
-    dict for {net x} $columns {
-        set ys [dict get $spans $net]
-        paintbox m3 [expr {$x - 0.2}] [expr {[tcl::mathfunc::min {*}$ys] - 0.25}] \
-            [expr {$x + 0.2}] [expr {[tcl::mathfunc::max {*}$ys] + 0.25}]
-    }
-    foreach net $ports {
-        if {![dict exists $labelled $net]} {error "$name: port $net has no track"}
-    }
-    select top cell
-    lassign [box values] x0 y0 x1 y1
-    puts "layout: $name [format %.2f [expr {($x1 - $x0) / 200.0}]] x [format %.2f [expr {($y1 - $y0) / 200.0}]] um"
-    return [dict create rows $rows]
 }
 
 # Place a device with the diffusion edge on its gates' side at y, record its terminals in um
@@ -340,7 +126,7 @@ proc put {cell dev model key x y side nets {kind {}}} {
     paintbox m1 {*}$pad
     lassign [dict get $d cy] c0 c1
     set terms [dict create ends [list [expr {$oy + $e0}] [expr {$oy + $e1}]] pad $pad \
-        contacts [list [expr {$oy + $c0}] [expr {$oy + $c1}]]]
+        contacts [list [expr {$oy + $c0}] [expr {$oy + $c1}]] bare [expr {$kind eq "bare"}]]
     lassign $nets left right
     set k 0
     foreach s [dict get $d stripes] {
@@ -386,6 +172,102 @@ proc pin {net index layer x0 y0 x1 y1} {
     port make $index
 }
 
+# Place a resistor with its top at y and its first head at x, record its two heads in um
+proc put_resistor {cell dev key x y nets} {
+    global at
+    set d [device ${cell}_$dev res_high_po_0p35 $key up {}]
+    lassign [dict get $d bbox] - - - y1
+    lassign [dict get $d gates] first last
+    set oy [expr {$y - $y1}]
+    set x [expr {$x - $first}]
+    load $cell
+    box values [u $x] [u $oy] [u $x] [u $oy]
+    getcell ${cell}_$dev child 0 0
+    lassign [dict get $d gy] t0 t1
+    lassign [dict get $d by] b0 b1
+    dict set at $dev [dict create [lindex $nets 0] [list [expr {$x + $first}] [expr {$oy + ($t0 + $t1) / 2}]] \
+        [lindex $nets 1] [list [expr {$x + $last}] [expr {$oy + ($b0 + $b1) / 2}]]]
+}
+proc head {dev net} {global at; return [dict get $at $dev $net]}
+
+# Join a PMOS's and an NMOS's gates across the well edge, and their drains by a column beside the gates
+proc pair {p n net side clear} {
+    global gate column column_low column_high
+    lassign [pad $p] a0 b0 a1
+    lassign [pad $n] - - - c1
+    set gate($p) [expr {($a0 + $a1) / 2}]
+    paintbox m1 [expr {$gate($p) - 0.13}] $c1 [expr {$gate($p) + 0.13}] $b0
+    if {$side == 0} return
+    set edge [expr {$side > 0 ? $a1 + $clear : $a0 - $clear}]
+    set outer [expr {$edge + $side * 0.26}]
+    set column($net) [expr {$edge + $side * 0.13}]
+    # Reach a bare stripe where its li begins
+    global at
+    set bare [dict get $at $p bare]
+    set which [expr {$bare ? "contacts" : "ends"}]
+    set yn [expr {[lindex [$which $n] 1] + ($bare ? 0.06 : 0)}]
+    set yp [expr {[lindex [$which $p] 0] - ($bare ? 0.06 : 0)}]
+    paintbox m1 $edge $yn $outer $yp
+    set column_low($net) $yn
+    set column_high($net) $yp
+    # Widen each end over its drain stripe, so that no neck narrower than a stripe joins them
+    set stripe [lindex [stripes $p $net] 0]
+    foreach y [list $yn $yp] inward {-0.23 0.23} {
+        paintbox m1 [expr {$stripe - $side * 0.115}] $y $outer [expr {$y + $inward}]
+        if {$bare} {drop $stripe $y [expr {$inward > 0 ? 1 : -1}]}
+    }
+}
+
+# Tie a dummy's gate to its stripes over the end where its gate contacts lie
+proc tie_dummy {dev net side} {
+    set xs [stripes $dev $net]
+    lassign [pad $dev] - b0 - b1
+    lassign [ends $dev] e0 e1
+    paintbox m1 [expr {[lindex $xs 0] - 0.115}] [expr {$side eq "up" ? $e1 : $b0}] \
+        [expr {[lindex $xs end] + 0.115}] [expr {$side eq "up" ? $b1 : $e0}]
+}
+
+# Join a diode's drain stripe to its gate contacts
+proc diode {dev net side} {
+    set x [lindex [stripes $dev $net] end]
+    lassign [pad $dev] a0 b0 a1 b1
+    lassign [ends $dev] e0 e1
+    paintbox m1 [expr {($a0 + $a1) / 2}] [expr {$side eq "up" ? $e1 : $b0}] \
+        [expr {$x + 0.115}] [expr {$side eq "up" ? $b1 : $e0}]
+}
+
+# Lay the n-well from its edge up with its ring, and the substrate ring round the cell
+proc enclose {well} {
+    select top cell
+    lassign [lmap v [box values] {expr {$v / 200.0}}] bx0 by0 bx1 by1
+    set nx0 [expr {$bx0 - 0.8}]
+    set nx1 [expr {$bx1 + 0.8}]
+    paintbox nwell $nx0 $well $nx1 [expr {$by1 + 0.6}]
+    box values [u $nx0] [u $well] [u $nx1] [u [expr {$by1 + 0.6}]]
+    sky130::nwell_draw
+    set px0 [expr {$nx0 - 1.3}]
+    set px1 [expr {$nx1 + 1.3}]
+    box values [u $px0] [u [expr {$by0 - 0.9}]] [u $px1] [u [expr {$by1 + 1.9}]]
+    sky130::subconn_guard_draw
+    return [list $nx0 $nx1 $px0 $px1]
+}
+
+# Run a rail on metal 2 between two ring sides, with a via on each stripe of its net
+proc rail {net index y x0 x1 devices} {
+    tie $x0 $y
+    tie $x1 $y
+    foreach dev $devices {foreach x [stripes $dev $net] {via1 $x $y}}
+    paintbox m2 [expr {$x0 - 0.2}] [expr {$y - 0.15}] [expr {$x1 + 0.2}] [expr {$y + 0.15}]
+    if {$index > 0} {pin $net $index metal2 $x0 [expr {$y - 0.15}] $x1 [expr {$y + 0.15}]}
+}
+
+# Print a cell's size
+proc report {cell} {
+    select top cell
+    lassign [box values] x0 y0 x1 y1
+    puts "layout: $cell [format %.2f [expr {($x1 - $x0) / 200.0}]] x [format %.2f [expr {($y1 - $y0) / 200.0}]] um"
+}
+
 # Paint a via stack from a landing of m1 up to m4, each via a step above the last
 proc stack {x y} {
     set x [expr {round($x * 100) / 100.0}]
@@ -415,7 +297,7 @@ proc capacitor {cell key} {
 
 # Ring: a column for each stage with its capacitor over its PMOS source, the EN buffer at the ends
 proc draw_ring {} {
-    global at size
+    global at size gate column column_low column_high
     set at {}
     set cell ring
     lassign [capacitor ring_cap ring.cap] px0 py0 px1 py1 bx0 by0 bx1 by1
@@ -479,13 +361,7 @@ proc draw_ring {} {
         paintbox m1 $a0 $b0 $a1 $b1
         pin $net $index metal1 $a0 $b0 $a1 $b1
     }
-    foreach dev {dpl dpr dnl dnr} net {VDD VDD VSS VSS} {
-        set xs_ [stripes $dev $net]
-        lassign [pad $dev] - b0 - b1
-        lassign [ends $dev] e0 e1
-        paintbox m1 [expr {[lindex $xs_ 0] - 0.115}] [expr {$net eq "VDD" ? $e1 : $b0}] \
-            [expr {[lindex $xs_ end] + 0.115}] [expr {$net eq "VDD" ? $b1 : $e0}]
-    }
+    foreach dev {dpl dpr dnl dnr} net {VDD VDD VSS VSS} side {up up down down} {tie_dummy $dev $net $side}
 
     # Join each source's drain to its switch through the gap between the rows
     set gap_p [expr {$top_ip + 0.3}]
@@ -511,27 +387,7 @@ proc draw_ring {} {
     # Join each column's gates, and its two drains by a column set off from the gates
     foreach {p n net side clear} {ep1 en1 - 0 0 ip1 in1 n1out 1 0.44 ip2 in2 OUT 1 0.44 ip3 in3 n3out 1 0.44
         enbp enbn enb -1 0.15 enlp enln enl 1 0.15} {
-        lassign [pad $p] a0 b0 a1
-        lassign [pad $n] - - - c1
-        set gate($p) [expr {($a0 + $a1) / 2}]
-        paintbox m1 [expr {$gate($p) - 0.13}] $c1 [expr {$gate($p) + 0.13}] $b0
-        if {$side == 0} continue
-        set edge [expr {$side > 0 ? $a1 + $clear : $a0 - $clear}]
-        set outer [expr {$edge + $side * 0.26}]
-        set column($net) [expr {$edge + $side * 0.13}]
-        # Reach a bare stripe where its li begins
-        set bare [string match i? [string range $p 0 1]]
-        set which [expr {$bare ? "contacts" : "ends"}]
-        set yn [expr {[lindex [$which $n] 1] + ($bare ? 0.06 : 0)}]
-        set yp [expr {[lindex [$which $p] 0] - ($bare ? 0.06 : 0)}]
-        paintbox m1 $edge $yn $outer $yp
-        set column_low($net) $yn
-        # Widen each end over its drain stripe, so that no neck narrower than a stripe joins them
-        set stripe [lindex [stripes $p $net] 0]
-        foreach y [list $yn $yp] inward {-0.23 0.23} {
-            paintbox m1 [expr {$stripe - $side * 0.115}] $y $outer [expr {$y + $inward}]
-            if {$bare} {drop $stripe $y [expr {$inward > 0 ? 1 : -1}]}
-        }
+        pair $p $n $net $side $clear
     }
     # Feed each stage's output to the next stage's gates along the PMOS switch pads, enb to hold
     foreach from {n1out OUT enb} to {ip2 ip3 hold} {
@@ -603,120 +459,237 @@ proc draw_ring {} {
     erase m3
 
     # Lay the rings, run VDD and VSS on metal 2 across the source rows to them
-    select top cell
-    lassign [lmap v [box values] {expr {$v / 200.0}}] bx0 by0 bx1 by1
-    set nx0 [expr {$bx0 - 0.8}]
-    set nx1 [expr {$bx1 + 0.8}]
-    paintbox nwell $nx0 $well $nx1 [expr {$by1 + 0.6}]
-    box values [u $nx0] [u $well] [u $nx1] [u [expr {$by1 + 0.6}]]
-    sky130::nwell_draw
-    set px0 [expr {$nx0 - 1.3}]
-    set px1 [expr {$nx1 + 1.3}]
-    box values [u $px0] [u [expr {$by0 - 0.9}]] [u $px1] [u [expr {$by1 + 1.9}]]
-    sky130::subconn_guard_draw
+    lassign [enclose $well] nx0 nx1 px0 px1
     foreach net {VDD VSS} row {sp sn} x0 [list $nx0 $px0] x1 [list $nx1 $px1] index {4 5} {
         lassign [ends ${row}1] e0 e1
         set y [expr {($e0 + $e1) / 2}]
         set rail($net) $y
-        tie $x0 $y
-        tie $x1 $y
         set buffers [expr {$net eq "VDD" ? {enlp enbp} : {enln enbn}}]
         foreach buffer $buffers {
             set x [lindex [stripes $buffer $net] 0]
             paintbox m1 [expr {$x - 0.115}] $y [expr {$x + 0.115}] [lindex [ends $buffer] [expr {$net eq "VDD"}]]
         }
-        foreach dev [list {*}$buffers d[string index $row 1]l ${row}1 ${row}2 ${row}3 d[string index $row 1]r] {
-            foreach x [stripes $dev $net] {via1 $x $y}
-        }
-        paintbox m2 [expr {$x0 - 0.2}] [expr {$y - 0.15}] [expr {$x1 + 0.2}] [expr {$y + 0.15}]
-        pin $net $index metal2 $x0 [expr {$y - 0.15}] $x1 [expr {$y + 0.15}]
+        rail $net $index $y $x0 $x1 [list {*}$buffers d[string index $row 1]l ${row}1 ${row}2 ${row}3 d[string index $row 1]r]
     }
     # Run the bottom plates down the right side to the VSS rail
     set x [expr {$px1 - 0.6}]
     paintbox m3 $plate_right $plate_bottom [expr {$x + 0.25}] $plate_top
     paintbox m3 [expr {$x - 0.25}] [expr {$rail(VSS) - 0.25}] [expr {$x + 0.25}] $plate_top
     paintbox via2 [expr {$x - 0.14}] [expr {$rail(VSS) - 0.14}] [expr {$x + 0.14}] [expr {$rail(VSS) + 0.14}]
+    report ring
+}
+
+# Sensor: PMOS fingers between dummies over the two NMOS diodes, VS down the right side
+proc draw_sensor {} {
+    global at size
+    set at {}
+    set cell sensor
+    lassign $size(sensor.p) wp lp fingers
+    lassign $size(sensor.nl) wl
+    set wide [expr {$fingers * ($lp + 0.29) + 0.29}]
+    set xd [expr {$wide / 2 + $lp / 2 + 0.29 + 0.5}]
+    set well [expr {-$wp - 0.7}]
+    set top_nl [expr {-$wp - 2.0}]
+    set top_nn [expr {$top_nl - $wl - 2.5}]
+
+    # Place the PMOS and its dummies, gates up, and the two NMOS diodes below the well edge
+    put $cell dl pfet_01v8 sensor.p -$xd 0 up {VREF VREF} dummy
+    put $cell p pfet_01v8 sensor.p 0 0 up {VREF VS}
+    put $cell dr pfet_01v8 sensor.p $xd 0 up {VREF VREF} dummy
+    put $cell nl nfet_01v8_lvt sensor.nl 0 $top_nl up {VSS VS}
+    put $cell nn nfet_05v0_nvt sensor.nn 0 $top_nn up {VSS VS}
+    load $cell
     select top cell
-    lassign [box values] x0 y0 x1 y1
-    puts "layout: ring [format %.2f [expr {($x1 - $x0) / 200.0}]] x [format %.2f [expr {($y1 - $y0) / 200.0}]] um"
+    set right [expr {[lindex [box values] 2] / 200.0 + 0.6}]
+
+    # Join the PMOS's VS stripes to its gates, tie the dummies, join each diode
+    lassign [pad p] - b0
+    foreach x [stripes p VS] {paintbox m1 [expr {$x - 0.115}] [lindex [ends p] 1] [expr {$x + 0.115}] $b0}
+    foreach dev {dl dr} {tie_dummy $dev VREF up}
+    foreach dev {nl nn} {diode $dev VS up}
+
+    # Run VS down the right side from the PMOS's gates to both diodes
+    lassign [pad p] - b0 a1 b1
+    set y [expr {($b0 + $b1) / 2}]
+    hop [lindex [stripes p VS] end] $right $y
+    foreach dev {nl nn} {
+        lassign [pad $dev] - b0 - b1
+        paintbox m1 [expr {[lindex [stripes $dev VS] end] - 0.115}] $b0 $right $b1
+        set low $b0
+    }
+    paintbox m1 [expr {$right - 0.13}] $low [expr {$right + 0.13}] [expr {$y + 0.2}]
+    pin VS 2 metal1 [expr {$right - 0.13}] $low [expr {$right + 0.13}] $y
+
+    # Lay the rings, run VREF across the PMOS and VSS across each diode
+    lassign [enclose $well] nx0 nx1 px0 px1
+    rail VREF 1 [expr {-$wp / 2}] $nx0 $nx1 {dl p dr}
+    foreach dev {nl nn} index {3 0} {
+        lassign [ends $dev] e0 e1
+        rail VSS $index [expr {($e0 + $e1) / 2}] $px0 $px1 $dev
+    }
+    report sensor
 }
 
-# Sensor: interleaved PMOS fingers over the two NMOS diodes
-set sensor {
-    {channel {VS} {VREF}}
-    {row up pack 0.5 {
-        {dl pfet_01v8 sensor.p VREF VREF VREF dummy}
-        {p pfet_01v8 sensor.p VREF VS VS}
-        {dr pfet_01v8 sensor.p VREF VREF VREF dummy}}}
-    {channel {VREF} {VS}}
-    {well}
-    {channel {VS}}
-    {row up pack 1.0 {{nl nfet_01v8_lvt sensor.nl VS VSS VS}}}
-    {channel {VS} {VSS}}
-    {row down pack 1.0 {{nn nfet_05v0_nvt sensor.nn VS VSS VS}}}
-    {channel {VS}}
-    {column VS right}
+# Mirror: EN buffer on the left, matched diodes between dummies, V->I, supply share and their poly below
+proc draw_mirror {} {
+    global at size gate column column_low column_high
+    set at {}
+    set cell mirror
+    lassign $size(mirror.pd) wpd lpd
+    lassign $size(mirror.nd) wnd
+    lassign $size(mirror.inv) winv
+    lassign $size(mirror.vi) wvi
+    lassign $size(mirror.ens) - lens
+    set pitch [expr {$lpd + 0.58 + 0.52}]
+    set xa 0.0
+    set xb $pitch
+    foreach k {2 3 4 5} {set xc($k) [expr {$k * $pitch}]}
+
+    # Rows from the top: diodes, EN buffer, well edge, EN buffer, NMOS diode, V->I and switches, poly
+    set top_ip [expr {-$wpd - 0.6}]
+    set bottom_ip [expr {$top_ip - $winv}]
+    set well [expr {$bottom_ip - 0.7}]
+    set top_in [expr {$bottom_ip - 1.35}]
+    set top_n [expr {$top_in - $winv - 0.6}]
+    set bottom_n [expr {$top_n - $wnd}]
+    set top_v [expr {$bottom_n - 1.6}]
+
+    # Place the PMOS diode and its copy between dummies, gates up
+    put $cell dl pfet_01v8_lvt mirror.pd $xc(2) 0 up {VDD VDD} dummy
+    put $cell pd pfet_01v8_lvt mirror.pd $xc(3) 0 up {VDD VBP}
+    put $cell pc pfet_01v8_lvt mirror.pd $xc(4) 0 up {VDD VBN}
+    put $cell dr pfet_01v8_lvt mirror.pd $xc(5) 0 up {VDD VDD} dummy
+    # Place the EN buffer: two inverters as columns
+    put $cell eip pfet_01v8 mirror.inv $xa $bottom_ip down {VDD enb}
+    put $cell elp pfet_01v8 mirror.inv $xb $bottom_ip down {VDD enl}
+    put $cell ein nfet_01v8 mirror.inv $xa $top_in up {VSS enb}
+    put $cell eln nfet_01v8 mirror.inv $xb $top_in up {VSS enl}
+    # Place the NMOS diode under the PMOS copy, between dummies, gates down
+    put $cell dnl nfet_01v8 mirror.nd $xc(3) $bottom_n down {VSS VSS} dummy
+    put $cell nd nfet_01v8 mirror.nd $xc(4) $bottom_n down {VSS VBN}
+    put $cell dnr nfet_01v8 mirror.nd $xc(5) $bottom_n down {VSS VSS} dummy
+    # Place the V->I, its enable switch and the share's triode device, gates up
+    put $cell vi nfet_01v8_lvt mirror.vi $xa $top_v up {vis VBP}
+    put $cell envi nfet_01v8 mirror.envi $xb $top_v up {VSS vr1}
+    set xens [expr {$xb + 0.5 + 0.65 + $lens / 2}]
+    put $cell ens nfet_01v8 mirror.ens $xens $top_v up {VSS rs}
+    load $cell
+
+    # Join the diodes' gates to VBP and VBN, tie the dummies' gates to their stripes
+    lassign [pad pd] a0 b0
+    lassign [pad pc] - - a1 b1
+    paintbox m1 $a0 $b0 $a1 $b1
+    pin VBP 2 metal1 $a0 $b0 $a1 $b1
+    diode pd VBP up
+    diode nd VBN down
+    foreach dev {dl dr dnl dnr} net {VDD VDD VSS VSS} side {up up down down} {tie_dummy $dev $net $side}
+    # Drop the copy's drain straight to the NMOS diode
+    set x [lindex [stripes pc VBN] 0]
+    paintbox m1 [expr {$x - 0.115}] [lindex [ends nd] 1] [expr {$x + 0.115}] [lindex [ends pc] 0]
+    pin VBN 3 metal1 [expr {$x - 0.115}] [lindex [ends nd] 1] [expr {$x + 0.115}] [lindex [ends pc] 0]
+
+    # Join the EN buffer's columns, feed enb to the second inverter's gates
+    pair eip ein enb 1 0.15
+    pair elp eln enl 1 0.15
+    lassign [pad elp] a0 b0 a1 b1
+    paintbox m1 [expr {$column(enb) - 0.13}] $b0 $a1 $b1
+    pin EN 6 metal1 [expr {$gate(eip) - 0.13}] [lindex [pad ein] 3] [expr {$gate(eip) + 0.13}] [lindex [pad eip] 1]
+    # Run enl down to the switches' gates
+    lassign [pad envi] a0 b0 - b1
+    lassign [pad ens] - - a1
+    paintbox m1 [expr {$column(enl) - 0.13}] $b0 [expr {$column(enl) + 0.13}] $column_low(enl)
+    paintbox m1 $a0 $b0 $a1 $b1
+    paintbox m1 $a0 $b0 [expr {$column(enl) + 0.13}] $b1
+    lassign [pad vi] a0 b0 a1 b1
+    pin VCTRL 1 metal1 $a0 $b0 $a1 $b1
+
+    # Place the poly below: the V->I's under its source, the share's under the triode device's drain
+    set top_r [expr {[lindex [ends vi] 0] - 1.2}]
+    put_resistor $cell r1 mirror.r1 [lindex [stripes vi vis] 0] $top_r {vis vr1}
+    put_resistor $cell rs mirror.rs [lindex [stripes ens rs] 0] $top_r {rs VBP}
+    foreach dev {vi ens} net {vis rs} res {r1 rs} {
+        set x [lindex [stripes $dev $net] 0]
+        lassign [head $res $net] hx hy
+        paintbox m1 [expr {$x - 0.115}] $hy [expr {$x + 0.115}] [lindex [ends $dev] 0]
+    }
+    # Return the V->I's poly to its switch beside it
+    lassign [head r1 vr1] hx hy
+    set x [lindex [stripes envi vr1] 0]
+    set low [expr {$hy - 0.6}]
+    paintbox m1 [expr {$hx - 0.125}] $low [expr {$hx + 0.125}] $hy
+    paintbox m1 [expr {$hx - 0.125}] [expr {$low - 0.23}] [expr {$x + 0.115}] $low
+    paintbox m1 [expr {$x - 0.115}] [expr {$low - 0.23}] [expr {$x + 0.115}] [lindex [ends envi] 0]
+
+    # Run VBP from the diodes' gates round the right side to the V->I's drain and the share's poly
+    lassign [head rs VBP] vx vy
+    select top cell
+    set right [expr {max($vx, [lindex [box values] 2] / 200.0 + 0.5)}]
+    lassign [pad pc] - b0 a1 b1
+    set y [expr {($b0 + $b1) / 2}]
+    hop [expr {$a1 - 0.2}] $right $y
+    paintbox m1 [expr {$right - 0.13}] [expr {$vy - 0.13}] [expr {$right + 0.13}] $y
+    paintbox m1 [expr {$vx - 0.13}] [expr {$vy - 0.13}] [expr {$right + 0.13}] [expr {$vy + 0.13}]
+    set x [lindex [stripes vi VBP] 0]
+    set y [expr {[lindex [ends vi] 0] - 0.6}]
+    hop $x $right $y
+    paintbox m1 [expr {$x - 0.115}] $y [expr {$x + 0.115}] [lindex [ends vi] 0]
+
+    # Lay the rings, run VDD across the PMOS row and VSS across the NMOS rows
+    foreach dev {eip elp} {
+        set x [lindex [stripes $dev VDD] 0]
+        paintbox m1 [expr {$x - 0.115}] [lindex [ends $dev] 1] [expr {$x + 0.115}] [expr {-$wpd / 2}]
+    }
+    foreach dev {ein eln} {
+        set x [lindex [stripes $dev VSS] 0]
+        paintbox m1 [expr {$x - 0.115}] [expr {($top_n + $bottom_n) / 2}] [expr {$x + 0.115}] [lindex [ends $dev] 0]
+    }
+    lassign [enclose $well] nx0 nx1 px0 px1
+    rail VDD 4 [expr {-$wpd / 2}] $nx0 $nx1 {eip elp dl pd pc dr}
+    rail VSS 5 [expr {($top_n + $bottom_n) / 2}] $px0 $px1 {ein eln dnl nd dnr}
+    lassign [ends envi] e0 e1
+    rail VSS 0 [expr {$e1 - 0.3}] $px0 $px1 {envi ens}
+    report mirror
 }
 
-# Mirror: EN buffer, matched diodes between dummies, V->I, supply share and their poly
-set mirror {
-    {channel {VBP} {VDD} {EN} {enb}}
-    {row up pack 0.4 {
-        {eip pfet_01v8 mirror.inv VDD enb EN}
-        {elp pfet_01v8 mirror.inv VDD enl enb}
-        {dl pfet_01v8_lvt mirror.pd VDD VDD VDD dummy}
-        {pd pfet_01v8_lvt mirror.pd VDD VBP VBP}
-        {pc pfet_01v8_lvt mirror.pd VDD VBN VBP}
-        {dr pfet_01v8_lvt mirror.pd VDD VDD VDD dummy}}}
-    {channel {VDD} {VBP} {VBN} {enb} {enl}}
-    {well}
-    {channel {EN} {enb} {enl} {VBN} {VSS}}
-    {row up pack 0.6 {
-        {ein nfet_01v8 mirror.inv VSS enb EN}
-        {eln nfet_01v8 mirror.inv VSS enl enb}
-        {dnl nfet_01v8 mirror.nd VSS VSS VSS dummy}
-        {nd nfet_01v8 mirror.nd VSS VBN VBN}
-        {dnr nfet_01v8 mirror.nd VSS VSS VSS dummy}
-        {envi nfet_01v8 mirror.envi VSS vr1 enl}
-        {ens nfet_01v8 mirror.ens VSS rs enl}}}
-    {channel {VSS} {enb} {enl} {VBN} {vr1} {rs}}
-    {channel {VCTRL}}
-    {row up pack 0.8 {{vi nfet_01v8_lvt mirror.vi vis VBP VCTRL}}}
-    {channel {VBP} {vis} {rs}}
-    {row up pack 0.8 {
-        {r1 res_high_po_0p35 mirror.r1 vis vr1 -}
-        {rs res_high_po_0p35 mirror.rs VBP rs -}}}
-    {channel {vr1}}
-    {column VBP right}
-    {column VBN right}
-    {column EN right}
-    {column enb right}
-    {column enl right}
-    {column vr1 right}
-    {column rs right}
-}
+# Buffer: two inverters as columns, PMOS over NMOS
+proc draw_buffer {} {
+    global at size gate column column_low column_high
+    set at {}
+    set cell buffer
+    set pitch 1.6
+    put $cell p1 pfet_01v8 buffer.p1 0 0 down {VDD mid}
+    put $cell p2 pfet_01v8 buffer.p2 $pitch 0 down {VDD OUT}
+    put $cell n1 nfet_01v8 buffer.n1 0 -1.35 up {VSS mid}
+    put $cell n2 nfet_01v8 buffer.n2 $pitch -1.35 up {VSS OUT}
+    load $cell
 
-# Buffer: two inverters, PMOS over NMOS on one gate line
-set buffer {
-    {channel {VDD} {mid} {OUT}}
-    {row down slot 1.2 {
-        {p1 pfet_01v8 buffer.p1 VDD mid IN}
-        {p2 pfet_01v8 buffer.p2 VDD OUT mid}}}
-    {well}
-    {channel {IN} {mid}}
-    {row up slot 1.2 {
-        {n1 nfet_01v8 buffer.n1 VSS mid IN}
-        {n2 nfet_01v8 buffer.n2 VSS OUT mid}}}
-    {channel {mid} {OUT} {VSS}}
-    {column mid {p1 1}}
-    {column OUT {p2 1}}
+    # Join the columns, feed mid to the second inverter's gates
+    pair p1 n1 mid 1 0.15
+    pair p2 n2 OUT 1 0.15
+    lassign [pad p2] a0 b0 a1 b1
+    paintbox m1 [expr {$column(mid) - 0.13}] $b0 $a1 $b1
+    pin IN 1 metal1 [expr {$gate(p1) - 0.13}] [lindex [pad n1] 3] [expr {$gate(p1) + 0.13}] [lindex [pad p1] 1]
+    pin OUT 2 metal1 [expr {$column(OUT) - 0.13}] $column_low(OUT) [expr {$column(OUT) + 0.13}] $column_high(OUT)
+
+    # Run the sources out to rails above and below the rows
+    set top [expr {max([lindex [ends p1] 1], [lindex [ends p2] 1]) + 0.45}]
+    set bottom [expr {min([lindex [ends n1] 0], [lindex [ends n2] 0]) - 0.45}]
+    foreach dev {p1 p2 n1 n2} net {VDD VDD VSS VSS} {
+        set x [lindex [stripes $dev $net] 0]
+        set y [expr {$net eq "VDD" ? $top : $bottom}]
+        paintbox m1 [expr {$x - 0.115}] $y [expr {$x + 0.115}] [lindex [ends $dev] [expr {$net eq "VDD"}]]
+    }
+    lassign [enclose -0.7] nx0 nx1 px0 px1
+    rail VDD 3 $top $nx0 $nx1 {p1 p2}
+    rail VSS 4 $bottom $px0 $px1 {n1 n2}
+    report buffer
 }
 
 # Draw each cell with its ports in the schematic's order
-draw_cell sensor $sensor {VREF VS VSS} VREF
-draw_cell mirror $mirror {VCTRL VBP VBN VDD VSS EN} VDD
+draw_sensor
+draw_mirror
 draw_ring
-draw_cell buffer $buffer {IN OUT VDD VSS} VDD
+draw_buffer
 
 # Place the core: mirror and ring side by side, sensor beside the ring, buffer above the ring
 load moltro_core
