@@ -509,7 +509,7 @@ proc draw_sensor {} {
     foreach dev {nl nn} {diode $dev VS up}
 
     # Run VS down the right side from the PMOS's gates to both diodes
-    lassign [pad p] - b0 a1 b1
+    lassign [pad p] - b0 - b1
     set y [expr {($b0 + $b1) / 2}]
     hop [lindex [stripes p VS] end] $right $y
     foreach dev {nl nn} {
@@ -538,7 +538,6 @@ proc draw_mirror {} {
     lassign $size(mirror.pd) wpd lpd
     lassign $size(mirror.nd) wnd
     lassign $size(mirror.inv) winv
-    lassign $size(mirror.vi) wvi
     lassign $size(mirror.ens) - lens
     set pitch [expr {$lpd + 0.58 + 0.52}]
     set xa 0.0
