@@ -1,6 +1,8 @@
 * moltro clock top
 
-* drawn core: mirror, ring and buffer with their wire estimates
+* drawn core: mirror, ring and buffer
+* Each leaf is simulated from its extracted layout. The core cell places the leaves without
+* drawing the joins between them, so those joins keep their wire estimates.
 .subckt moltro_core VCTRL CLK VDD VSS EN
 xmirror VCTRL VBP VBN VDD VSS EN mirror
 * wire estimates 4 fF each, mirror beside the ring row
