@@ -6,7 +6,7 @@ ven en_src 0 {vdd}
 ren en_src en 1k
 
 * drive VCTRL through 1 kohm
-vctrl ctrl_src 0 1.0
+vctrl ctrl_src 0 1.015
 rctrl ctrl_src vctrl 1k
 
 * Load VBP and VBN with wire and gate estimates: the ring's gates draw no DC current.
@@ -26,8 +26,8 @@ let vth_vi = @m.xmirror.xvi.msky130_fd_pr__nfet_01v8_lvt[vth]
 let margin_mv = 1e3*(v(vbp)-(v(vctrl)-vth_vi))
 let supply_ua = -1e6*i(vvdd)
 meas dc mirror_sat_margin_mv find margin_mv at=1.35
-meas dc mirror_ua find supply_ua at=1.0
+meas dc mirror_ua find supply_ua at=1.015
 meas dc mirror_ua_max find supply_ua at=1.45
-meas dc mirror_vbp_v find v(vbp) at=1.0
+meas dc mirror_vbp_v find v(vbp) at=1.015
 .endc
 .end
