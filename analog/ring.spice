@@ -21,7 +21,7 @@ xen1 m1 enl n1 VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=
 * NMOS source, same size as the mirror diode
 xsn1 n1 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * MIM load: a fixed charge per swing keeps f/I nearly flat over temperature
-xc1 n1out VSS sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5
+xc1 n1out VSS sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2
 
 * stage 2, drives OUT
 * PMOS source, same size as the mirror diode
@@ -33,7 +33,7 @@ xin2 OUT n1out n2 VSS sky130_fd_pr__nfet_01v8_lvt w=1.68 l=0.5 ad=0.4872 as=0.48
 * NMOS source, same size as the mirror diode
 xsn2 n2 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * MIM load: a fixed charge per swing keeps f/I nearly flat over temperature
-xc2 OUT VSS sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5
+xc2 OUT VSS sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2
 
 * stage 3
 * PMOS source, same size as the mirror diode
@@ -45,7 +45,7 @@ xin3 n3out OUT n3 VSS sky130_fd_pr__nfet_01v8_lvt w=1.68 l=0.5 ad=0.4872 as=0.48
 * NMOS source, same size as the mirror diode
 xsn3 n3 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * MIM load: a fixed charge per swing keeps f/I nearly flat over temperature
-xc3 n3out VSS sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5
+xc3 n3out VSS sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2
 
 * Hold OUT low while EN is low: with the bias off, stage 2 cannot pull it down.
 * minimum pull-down

@@ -1,9 +1,9 @@
 * ring cell: frequency at a fixed bias
 
 * Bias each rail's sources through a resistor into a diode of their size, at the current that each
-* of the mirror's diodes carries at the working point: VCTRL = 1.1 V, tt, where the drawn core runs
-* at about 100 MHz (16.5 uA, VBP 1.07 V, VBN 0.76 V, schematic mirror bench).
-.param rbp=65k rbn=63k
+* of the mirror's diodes carries at the working point: VCTRL = 1.015 V, tt, where the drawn core
+* runs at about 100 MHz (14.7 uA, schematic mirror bench).
+.param rbp=74k rbn=71k
 
 vvdd vdd 0 {vdd}
 vring vdd vdd_ring 0

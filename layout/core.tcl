@@ -22,7 +22,7 @@ array set size {
     ring.ep     {0.42 0.15 1}
     ring.en     {1.68 0.15 1}
     ring.hold   {0.42 0.15 1}
-    ring.cap    {2.5 2.5}
+    ring.cap    {2.2 2.2}
     buffer.p1   {0.84 0.15 1}
     buffer.n1   {0.42 0.15 1}
     buffer.p2   {1.68 0.15 1}
