@@ -50,11 +50,12 @@ pending:
 	@cat signoff/pending
 
 # Run each block bench at the three corners, outside CI
+# The mirror bench reads the V->I's threshold by its device name, which only the schematic keeps.
 blocks:
 	@mkdir -p $(BUILD)/blocks
 	@for bench in $(BLOCK_BENCHES); do for corner in $(CORNERS); do \
 	  echo "make: $$bench at $$corner"; \
-	  signoff sim $(CONFIG) $$bench --corner $$corner > $(BUILD)/blocks/$$bench.$$corner.log || exit 1; \
+	  signoff sim $(CONFIG) $$bench --corner $$corner $$(test $$bench = mirror && echo --schematic) > $(BUILD)/blocks/$$bench.$$corner.log || exit 1; \
 	  grep -E "^$$bench " $(BUILD)/blocks/$$bench.$$corner.log; \
 	done; done
 
@@ -84,7 +85,7 @@ crossings:
 	@mkdir -p $(BUILD)/crossings
 	@for bench in $(CROSSING_BENCHES); do for corner in $(CROSSINGS); do \
 	  echo "make: $$bench at $$corner"; \
-	  signoff sim benches/crossings.toml $$bench --corner $$corner > $(BUILD)/crossings/$$bench.$$corner.log || exit 1; \
+	  signoff sim benches/crossings.toml $$bench --corner $$corner $$(test $$bench = mirror && echo --schematic) > $(BUILD)/crossings/$$bench.$$corner.log || exit 1; \
 	  grep -E "^$$bench " $(BUILD)/crossings/$$bench.$$corner.log; \
 	done; done
 

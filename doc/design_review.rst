@@ -2,11 +2,12 @@ Design review of moltro
 =======================
 
 The plan was reviewed before any circuit existed, by reading and hand calculation, and a second
-reading of the plan added two more cases (S1, S2). Each row below gives the failing case, its
+reading of the plan added two more cases (S1, S2). A review of the first whole circuit, held on its
+netlists and single bench runs, added R1 to R8. Each row below gives the failing case, its
 severity, the fix taken, and the test or run that covers it with its latest result. A result
 names the run that made it and whether it comes from the schematic, the model or an extracted
-layout. Every result so far comes from the schematic. "Not built yet" means that the test is on the
-pending list.
+layout: "extracted" means that the core's four drawn cells (sensor, mirror, ring, buffer) were
+simulated from their layouts. "Not built yet" means that the test is on the pending list.
 
 .. list-table::
    :header-rows: 1
@@ -21,13 +22,13 @@ pending list.
      - Switches in the transmission-gate dead band: slope switches carrying R2's current and DAC gates at 0.9 to 1.4 V turn off at ss_cold, 1.75 V
      - high
      - Slope chosen by tap at A1's input, so its switch carries no current; lvt transmission gates in the DAC tree
-     - ``switch`` (make blocks): worst on-resistance over 0.5 to 1.4 V is 3.44 kohm at ss_cold, 2.06 tt, 1.72 ff_hot; ``dac_temp`` 0.23 mV at ss_cold. ``chain`` (make blocks): k at every SCODE within 0.2 % of 0.46 + 0.04 SCODE, and its worst change from 27 C to -40 or 125 C is 0.06 % ss_cold, 0.07 % tt, 0.09 % ff_hot
+     - ``switch`` (make blocks) at the real sizes of each tree level and the slope taps, over 0.5 to 1.4 V: worst path through the six tree levels 1.06 kohm at ss_cold, 0.54 tt, 0.44 ff_hot; tap switch at most 13.5 kohm ss_cold. At the range crossings (make crossings) the path stays within 1.06 kohm. ``chain`` with VS from the sensor: k at every SCODE within 0.2 % of 0.46 + 0.04 SCODE at every corner and crossing, worst change over temperature 0.10 %
 
    * - L2
      - DAC step far above 1 %: a bare V->I gives 1.2 to 4 % a code
      - high
      - Mirror's supply share lowers the tuning gain
-     - ``top`` prints step_pct at the trimmed code: 1.09 % tt, 1.51 % ss_cold, 0.75 % ff_hot (signoff run). ss_cold is over the 1.3 % budget and listed (step_size)
+     - Degenerated V->I and supply share (R1, R4). ``top`` prints step_pct at the trimmed code: @STEP@ (signoff run, extracted)
 
    * - L3
      - A window with no ring edge hangs the FSM
@@ -51,7 +52,7 @@ pending list.
      - The 1 % row fails at tt from a coarse DAC step
      - high
      - As L2
-     - ``top`` at each corner's temperature: step_pct as L2. Runs at -40, 27 and 125 C of every corner wait for the model
+     - As L2 at each corner's temperature; ``make grid`` gives 0.74 to 1.04 % a code at -40, 27 and 125 C of every corner (schematic). The model's runs at -40, 27 and 125 C are not built yet
 
    * - O2
      - Megohm A2 resistors cost phase margin
@@ -75,25 +76,25 @@ pending list.
      - The slope table is indexed by a code that moves with calibration temperature and offsets
      - medium
      - Low tuning gain keeps the shift under half a slope code
-     - Not built yet: the table and the model's drift after calibration at -40 and 125 C (pending: slope_table, model). ``drift_mismatch`` uses the default SCODE, not a table
+     - The slope table is built from the extracted core's slope bench at each corner (make slope_table) and indexed by the pass-1 code; every transistor trim takes SCODE from it, ``drift_mismatch`` included (@DRIFTMM@, signoff run, extracted). The model's drift after calibration at -40 and 125 C is not built yet (pending: model)
 
    * - B1
      - Coarse intercept and counter range: a code far off runs the ring 2.7 times faster
      - medium
      - Supply share; 11-bit saturating counter; ring_clk timed at 1.2 times the highest frequency
-     - ``top`` at codes 0 and 63 (signoff run): 74.7 and 146.0 MHz tt, 56.4 and 133.2 ss_cold, 92.8 and 152.7 ff_hot. Testbench targets near codes 2 and 61 pass. Flow timing not built yet
+     - ``top`` range figures at codes 0 and 63 (short runs, signoff run, extracted): @RANGE@. Testbench targets near codes 2 and 61 pass. Flow timing not built yet
 
    * - B2
      - Megohm A2 resistors fail start-up once compensated
      - medium
      - As O2
-     - ``startup`` at -40 and 125 C: worst 0.061 % at ss_cold, 0.027 % tt, 0.006 % ff_hot against 1 % (signoff run)
+     - ``startup`` at -40 and 125 C: @STARTUP@ against 1 % (signoff run, extracted)
 
    * - B3
      - Drift budget did not close
      - high
      - Sensor curvature within 1 K, narrow k range, offset budget 2 mV an op-amp
-     - ``drift`` (signoff run): 1.53 % tt, 4.07 % ss_cold, 3.16 % ff_hot; ``drift_mismatch`` 12 samples 1.37 to 2.22 %. Sensor departure 0.06 to 0.37 K (make blocks). Op-amp offset about 2.1 mV, 12 mV at VCTRL, from an exploratory 40-sample mismatch run of the chain (schematic, tt, not kept as a bench), over budget (pending: drift, offset)
+     - ``drift`` (signoff run, extracted): @DRIFT@; ``drift_mismatch`` 12 samples @DRIFTMM@. Sensor departure 0.06 to 0.37 K (make blocks), at most 0.63 K at the crossings. Op-amp offset not measured since the kit's mult was given to the repeated devices (pending: offset)
 
    * - B4
      - DONE time with settling near 51 us
@@ -105,16 +106,64 @@ pending list.
      - CI over 30 minutes
      - medium
      - Tighter CPU budgets; the circuit fault on the short pm bench
-     - The pm fault reruns pm only (22 s). CI takes 19 minutes on 8 cores
+     - @CI@
 
    * - S1
      - Eight slope codes may not cover the slope spread that the block budgets allow
      - high
      - Joint rule for sensor, mirror and ring: the slopes k that the corners need must fit six slope steps, and half a step must cost at most 0.4 % at 125 C at the corner where a step moves f most. Widen SCODE if this fails
-     - First corner runs (``signoff sim`` of ``drift`` at each corner, fixed-VCTRL copy, schematic): needed k 0.50 ff, 0.66 tt, 0.71 ss; the ladder k = 0.46 + 0.04 SCODE holds them with a code spare each way, and half a step is 0.40 % at ss. The ss corner keeps a 3.4 % bow at its best k, so drift still fails there (pending: slope_joint)
+     - Corner needs (make grid, schematic): k 0.52 ss, 0.66 tt, 0.72 ff, on the ladder k = 0.46 + 0.04 SCODE. On the extracted core (make slope_table) the least drift comes at SCODE 2 ss_cold, 6 tt and 7 ff_hot: ff_hot sits on the top code with none spare, and half a step costs 0.47 % at 125 C at ff (grid), over 0.4 % (pending: slope_joint)
 
    * - S2
      - No planned run shows the whole circuit meeting its rows with the extracted core
      - high
      - Run top, drift, push and startup at every corner with the extracted core, to the same limits, and generate the slope table from that netlist
-     - Not built yet: the core has no layout (pending: extraction)
+     - Built. Every whole-circuit row (top, drift, drift_mismatch, push, startup, power) runs with the sensor, mirror, ring and buffer extracted from their layouts at every corner, to the same limits, and the slope table comes from the extracted core. The calibration range covers the three corners (ICODE 11, 31, 53) but not mismatch (R2)
+
+   * - R1
+     - Drift fails because the tuning gain at the working point falls with temperature (38 % at ss)
+     - high
+     - V->I degenerated by 40 kohm of res_high_po, so its transconductance holds over temperature; supply share through a triode device that loses mobility hot, so the core still slows with temperature; a MIM load on each ring stage, so f/I stays flat
+     - ``make grid`` (schematic): gain at the working point within 6.1 % tt, 5.3 % ss, 3.9 % ff of its 27 C value over -40 to 125 C; fixed-VCTRL tempco -0.137, -0.087, -0.166 %/K. ``drift`` (signoff run, extracted): @DRIFT@
+
+   * - R2
+     - The 64 codes do not cover mismatch: sigma(f) 6.5 % at fixed VCTRL
+     - high
+     - Current-path devices eight times larger (sources and diodes lvt PMOS 8/1, NMOS 4/1); the core centred on its extracted layout
+     - ``make ring_mismatch`` (20 samples, schematic, before centring): sigma 3.6 % tt, 4.5 % ss_cold, 3.0 % ff_hot, over the 2 % budget. The extracted core calibrates at ICODE 11, 31 and 53 (slope bench), so 3 sigma plus 2 spare codes does not fit at either end (pending: mismatch, range)
+
+   * - R3
+     - A slope table indexed by ICODE takes another corner's slope for a mismatch sample
+     - high
+     - Narrow the mismatch spread (R2) and the slopes the corners need (R1)
+     - ``make slope_table`` (extracted): table slope 0.18 SCODE a code, one SCODE step 0.78 % of drift, sigma 3.9 codes, so 3 sigma costs 1.66 % against 0.4 % (pending: slope_table_r3). ``drift_mismatch`` with each sample's table codes: @DRIFTMM@
+
+   * - R4
+     - One code is 1.5 % at ss and -40 C, so half a code and the count exceed 1 %
+     - high
+     - As R1: a flatter and lower tuning gain
+     - ``make grid`` (schematic): 0.74 to 1.04 % a code at -40, 27 and 125 C of every corner. ``top``: step_pct @STEP@ (signoff run, extracted)
+
+   * - R5
+     - The EN pin's level sets the ring current through the share's triode device (12 %/V)
+     - medium
+     - A local inverter pair on VDD drives every gate that EN reaches in the mirror and ring, so the pin only switches
+     - ``push`` records f with EN at 1.70 V and VDD at 1.8 V: @EN@ (signoff run, extracted)
+
+   * - R6
+     - m= on kit MOSFETs shares one mismatch draw among the copies
+     - medium
+     - Every m= on a kit MOSFET carries an equal mult= (sensor, op-amp, bias); own subcircuits carry no m=
+     - ``sensor`` at tt unchanged at nominal (701 mV, 1.85 mV/K, make blocks). The op-amp offset is not measured again yet (pending: offset)
+
+   * - R7
+     - Benches measure gates not in the design, feed VS from 100 ohm, and read a dead trial as too fast
+     - medium
+     - switch at the real sizes, chain from the sensor, a DAC step bench; each trial counts edges in a fixed window (10 to 80 ns), and fewer than two edges count 0 Hz
+     - Measurement tests (make test, 64 passed) cover the count on known pulses, a dead clock and the window. ``dac_step`` (make blocks, schematic): 31 to 32 settles within half an LSB in 669 ns tt, 667 ss_cold, 611 ff_hot, under the logic's 1 us wait
+
+   * - R8
+     - Whole-circuit runs over their time limits on a machine three times slower
+     - high
+     - 80 ns trials from the operating point, two passes sharing their trials where the slope code is unchanged, long runs only for the final two codes, short held-code and range runs; minutes set to at least nine times the CPU here
+     - @CPU@
