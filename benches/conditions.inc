@@ -4,7 +4,7 @@
 .option noinit
 
 * Set the codes as numbers; the deck's trim changes them with alterparam.
-.param icode=32 scode=5 vref_v=1.40 vcm_v=0.70
+.param icode=32 scode=6 vref_v=1.40 vcm_v=0.70
 * Ramp the supply and the pins from vstart*vdd over the first microsecond (1 holds them flat).
 .param vstart=1
 * Hold EN en_drop below VDD (0 ties it to VDD).

@@ -1,5 +1,5 @@
 * moltro start-up: forced mid codes, supply ramped from zero
-* ICODE 32 and SCODE 5 are held on the pins. The final frequency comes from a short run from the
+* ICODE 32 and SCODE 6 are held on the pins. The final frequency comes from a short run from the
 * operating point; the start-up run ramps VDD and the pins from 0 to vdd in 1 us from a zero
 * state, and the post script measures its clock from 2 us after the ramp's end.
 
@@ -17,8 +17,9 @@ xdut vdd 0 vref vcm en icode0 icode1 icode2 icode3 icode4 icode5 scode0 scode1 s
 save clk vdd xdut.vctrl
 
 * Run from the operating point
-* 130 ns gives eight whole cycles after the 10 ns skip down to 75 MHz.
-tran 100p 130n
+* 130 ns gives eight whole cycles after the 10 ns skip down to 75 MHz. Both runs take a 200 ps
+* step: it moves f itself by about 0.2 %, alike in both, and the row compares the two.
+tran 200p 130n
 wrdata startup_final.txt v(clk)
 destroy $curplot
 
@@ -27,7 +28,7 @@ destroy $curplot
 * and -40 C.
 alterparam vstart = 0
 reset
-tran 100p 3.13u uic
+tran 200p 3.13u uic
 wrdata startup_ramp.txt v(clk)
 .endc
 .end

@@ -28,7 +28,7 @@ end
 if $?longperiods = 0
   set longperiods = 31
 end
-set defaultscode = 5
+set defaultscode = 6
 
 * Run pass 1 at the default SCODE, then pass 2 at the table's
 set scode = $defaultscode

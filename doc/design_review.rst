@@ -118,7 +118,7 @@ simulated from their layouts. "Not built yet" means that the test is on the pend
      - No planned run shows the whole circuit meeting its rows with the extracted core
      - high
      - Run top, drift, push and startup at every corner with the extracted core, to the same limits, and generate the slope table from that netlist
-     - Built. Every whole-circuit row (top, drift, drift_mismatch, push, startup, power) runs with the sensor, mirror, ring and buffer extracted from their layouts at every corner, to the same limits, and the slope table comes from the extracted core. The calibration range covers the three corners (ICODE 11, 31, 53) but not mismatch (R2)
+     - Built. Every whole-circuit row (top, drift, drift_mismatch, push, startup, power) runs with the sensor, mirror, ring and buffer extracted from their layouts at every corner, to the same limits, and the slope table comes from the extracted core. The calibration range covers the three corners (ICODE 11, 31, 54) but not mismatch (R2)
 
    * - R1
      - Drift fails because the tuning gain at the working point falls with temperature (38 % at ss)
@@ -130,13 +130,13 @@ simulated from their layouts. "Not built yet" means that the test is on the pend
      - The 64 codes do not cover mismatch: sigma(f) 6.5 % at fixed VCTRL
      - high
      - Current-path devices eight times larger (sources and diodes lvt PMOS 8/1, NMOS 4/1); the core centred on its extracted layout
-     - ``make ring_mismatch`` (20 samples, schematic, before centring): sigma 3.6 % tt, 4.5 % ss_cold, 3.0 % ff_hot, over the 2 % budget. The extracted core calibrates at ICODE 11, 31 and 53 (slope bench), so 3 sigma plus 2 spare codes does not fit at either end (pending: mismatch, range)
+     - ``make ring_mismatch`` (20 samples, schematic, before centring): sigma 3.6 % tt, 4.5 % ss_cold, 3.0 % ff_hot, over the 2 % budget. The extracted core calibrates at ICODE 11, 31 and 54 (slope bench), so 3 sigma plus 2 spare codes does not fit at either end (pending: mismatch, range)
 
    * - R3
      - A slope table indexed by ICODE takes another corner's slope for a mismatch sample
      - high
      - Narrow the mismatch spread (R2) and the slopes the corners need (R1)
-     - ``make slope_table`` (extracted): table slope 0.18 SCODE a code, one SCODE step 0.78 % of drift, sigma 3.9 codes, so 3 sigma costs 1.66 % against 0.4 % (pending: slope_table_r3). ``drift_mismatch`` with each sample's table codes: @DRIFTMM@
+     - ``make slope_table`` (extracted): table slope 0.17 SCODE a code, one SCODE step 0.78 % of drift, sigma 3.9 codes, so 3 sigma costs 1.59 % against 0.4 % (pending: slope_table_r3). ``drift_mismatch`` with each sample's table codes: @DRIFTMM@
 
    * - R4
      - One code is 1.5 % at ss and -40 C, so half a code and the count exceed 1 %

@@ -25,7 +25,7 @@ module moltro_cal (
   localparam int unsigned ShortTarget  = 100;
   localparam int unsigned LongTarget   = 400;
   localparam int unsigned ForceCycles  = 256;
-  localparam logic [2:0]  DefaultScode = 3'd5;
+  localparam logic [2:0]  DefaultScode = 3'd6;
   localparam logic [5:0]  MidCode      = 6'd32;
 
   // ------------------------------------------------------------------

@@ -125,7 +125,7 @@ module tb_moltro_cal;
         $display("  %s: neighbour %0d within the count resolution of %0d", name, icode, best);
       else fail($sformatf("%s: icode %0d, nearest is %0d", name, icode, best));
     end
-    if (scode !== 3'd5) fail($sformatf("%s: scode %0d, default is 5", name, scode));
+    if (scode !== 3'd6) fail($sformatf("%s: scode %0d, default is 6", name, scode));
     if (err !== 1'b0) fail($sformatf("%s: err high", name));
   endtask
 
