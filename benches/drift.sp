@@ -27,7 +27,10 @@ crclk rclk 0 20f
 set target = 1e8
 
 * Calibrate at 27 C
+* The two final codes run 11 periods: they only choose the nearer code and set the fixed core's
+* VCTRL, while the drift comes from the held runs below.
 set trimtemp = 27
+set longperiods = 11
 .include trim.inc
 setplot $finalplot
 meas tran vctrl27 avg xdut.vctrl from=$longstart to=$longstop

@@ -12,15 +12,16 @@
 save clk vdd xdut.vctrl vvdd#branch vvref#branch vvcm#branch
 
 * Set the windows the deck leaves open
-* A trial counts from 10 to 80 ns: three edges down to 43 MHz, where code 0 at ss_cold runs at
-* 56 MHz. The ring runs at its final frequency from its first cycle after the operating point.
+* A trial counts from 10 to 60 ns: two edges, so a frequency, down to 40 MHz, where code 0 at
+* ss_cold runs at 57 MHz. The ring runs at its final frequency from its first cycle after the
+* operating point.
 * A long run lasts 31 periods of the slower neighbour after 10 ns, so the post script finds 30
 * whole cycles in it.
 if $?trialstart = 0
   set trialstart = 10e-9
 end
 if $?trialstop = 0
-  set trialstop = 80e-9
+  set trialstop = 60e-9
 end
 if $?longstart = 0
   set longstart = 10e-9

@@ -103,20 +103,23 @@ layout` writes the cells into `build/layout`; `make picture` renders `doc/core.p
 | ring | 17.64 x 22.66 um | 398 um² | clean, match | f at the working point's bias: 98.8 / 90.0 / 102.3 MHz (80 to 120) |
 | buffer | 7.30 x 7.74 um | 59 um² | clean, match | duty 50.2 / 50.4 / 50.0 % (45 to 55) |
 
-The core's outline is 63.21 x 67.84 um. Each row comes from `signoff run signoff/CELL.toml`
-(areas and the ring's figures from @CELLRUN@; the others from the runs that drew this layout),
-and each configuration also carries DRC and LVS. The mirror's configuration plants a missing via
+The core's outline is 63.21 x 67.84 um. Each figure comes from `signoff run signoff/CELL.toml`
+in @CELLRUN@, and each configuration also carries DRC and LVS. These rows are the project's own,
+with the limits in parentheses; they hold each drawn cell to its part of the design. The mirror's configuration plants a missing via
 between the diodes' gates and VBP (`tests/faults/mirror_missing_via.patch`), which LVS catches.
-Each ring switching node carries 3.2 to 4.0 fF of wiring after extraction, and the core was
-centred on the extracted ring: its MIM load is 2.2 um square, so the drawn core runs at the
-schematic's working point (ring bench, tt, extracted: 100.65 MHz at VCTRL 1.015 V).
+Each ring switching node carried 3.2 to 4.0 fF of wiring after extraction with the first, 2.5 um
+MIM load, and the drawn core ran 12 % slower than its schematic. The core is therefore centred on
+its extraction: the MIM load is 2.2 um square, so the drawn core runs at the schematic's working
+point (ring bench, tt, extracted: 100.65 MHz at VCTRL 1.015 V).
 
 ## Results
 
 Every row below is from the extracted core: the sensor, mirror, ring and buffer simulated from
 their layouts, the chain, DAC and bias from their schematics with junction areas and wire
-estimates. Limits are the specification's. The rows come from `signoff run
-signoff/moltro.toml` in a CI run on a clean clone (@CIRUN@).
+estimates. signoff's table calls these rows "met on the schematic" because the chain, DAC and
+bias have no layout; its note lists the cells simulated from SPICE (the kit's flop, dac, bias,
+opamp), and the drawn four are not among them. Limits are the specification's. The rows come from
+`signoff run signoff/moltro.toml` in @CIRUN@.
 
 @ROWS@
 

@@ -165,4 +165,4 @@ from exploratory runs of those versions, which were not kept.
 - **The drawn core ran 12 % slower than its schematic**, so every pass-1 code moved up by about 13
   and ss_cold calibrated at code 63, the end of the range (slope bench, extracted). Fix: the MIM
   load went from 2.5 to 2.2 um square, which puts the drawn ring at the schematic's working point
-  (ring bench, tt, extracted: 100.65 MHz at VCTRL 1.015 V); the codes are now 11, 31 and 53.
+  (ring bench, tt, extracted: 100.65 MHz at VCTRL 1.015 V); the codes are now 11, 31 and 54.
