@@ -9,7 +9,7 @@ DRAWN := sensor mirror ring buffer
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PDK_ROOT ?= /opt/pdk
 
-.PHONY: all test pytest logic synth signoff pending blocks slope_table grid ring_mismatch layout picture drawn crossings clean
+.PHONY: all test pytest logic synth signoff pending blocks slope_table grid ring_mismatch range_mismatch layout picture drawn crossings clean
 
 # Run the whole circuit at tt and show the calibrated clock
 all:
@@ -77,6 +77,21 @@ drawn: layout
 	@failed=""; for cell in $(DRAWN); do echo "make: signoff run signoff/$$cell.toml"; \
 	  signoff run signoff/$$cell.toml || failed="$$failed $$cell"; done; \
 	if [ -n "$$failed" ]; then echo "make: not signed off:$$failed"; exit 1; fi
+
+# Calibrate 4 mismatch samples at ss_cold and ff_hot and print their codes, outside CI
+range_mismatch:
+	@mkdir -p $(BUILD)/range_mismatch
+	@for corner in ss_cold ff_hot; do \
+	  echo "make: top at $$corner, 4 mismatch samples"; \
+	  signoff sim $(CONFIG) top --corner $$corner --samples 4 -j 4 --out $(BUILD)/range_mismatch/$$corner \
+	    > $(BUILD)/range_mismatch/$$corner.log || exit 1; \
+	  for sample in 1 2 3 4; do \
+	    run=$(BUILD)/range_mismatch/$$corner/spec/top/$${corner}_sample_$$sample; \
+	    codes=$$(grep -E '^(icode|icode_pass1|icode_pass2|scode) = ' $$run/run.log | tr '\n' ' '); \
+	    test -n "$$codes" || { echo "make: no codes in $$run"; exit 1; }; \
+	    echo "$$corner sample $$sample: $$codes$$(grep -E '^freq_err_pct' $$run/post.log)"; \
+	  done; \
+	done
 
 # Run each block's shortest bench at the range crossings, outside CI
 CROSSINGS := ff_hot_lowvdd ff_hot_highrc ss_cold_lowrc ss_hot_lowvdd

@@ -104,7 +104,7 @@ layout` writes the cells into `build/layout`; `make picture` renders `doc/core.p
 | buffer | 7.30 x 7.74 um | 59 um² | clean, match | duty 50.2 / 50.4 / 50.0 % (45 to 55) |
 
 The core's outline is 63.21 x 67.84 um. Each figure comes from `signoff run signoff/CELL.toml`
-in @CELLRUN@, and each configuration also carries DRC and LVS. These rows are the project's own,
+in the same CI run, and each configuration also carries DRC and LVS. These rows are the project's own,
 with the limits in parentheses; they hold each drawn cell to its part of the design. The mirror's configuration plants a missing via
 between the diodes' gates and VBP (`tests/faults/mirror_missing_via.patch`), which LVS catches.
 Each ring switching node carried 3.2 to 4.0 fF of wiring after extraction with the first, 2.5 um
@@ -119,13 +119,31 @@ their layouts, the chain, DAC and bias from their schematics with junction areas
 estimates. signoff's table calls these rows "met on the schematic" because the chain, DAC and
 bias have no layout; its note lists the cells simulated from SPICE (the kit's flop, dac, bias,
 opamp), and the drawn four are not among them. Limits are the specification's. The rows come from
-`signoff run signoff/moltro.toml` in @CIRUN@.
+`signoff run signoff/moltro.toml` in a CI run of this circuit on a clean clone (`.ci/run`, 8 cores, 536 s).
 
-@ROWS@
+| row | limit | tt | ss_cold | ff_hot | bench |
+|---|---|---|---|---|---|
+| function_typ, function: error from 100 MHz after calibration | ±1 % | −0.32 % | +0.31 % | −0.19 % | top |
+| drift over −40 to 125 C from the 27 C calibration | 3 % | 0.46 % | 1.55 % | 0.79 % | drift |
+| drift_mismatch, 12 samples at tt, each with its own codes | 3 % | 0.41 to 0.93 % | | | drift |
+| drift_stretch (gates nothing) | 1.5 % | 0.46 % | 1.55 % (missed) | 0.79 % | drift |
+| push, 1.75 to 1.85 V at 27 C | 2 % | 1.02 % | 0.68 % | 0.80 % | push |
+| phase_margin, least of A1 to A3 | 55 deg | 74.3 | 80.3 | 66.2 | pm |
+| startup, worst of −40 and 125 C | 1 % | 0.034 % | 0.099 % | 0.006 % | startup |
+| power | 1 mW | 0.325 mW | | | top |
+| calibration, done_time, model_agreement, jitter_stretch | | not built | | | model |
+| logic_bench, logic_reset | | not built as benches | | | logic |
+| flow_violations, flow_setup, flow_hold | | not built | | | flow |
 
 | figure | tt | ss_cold | ff_hot | run |
 |---|---|---|---|---|
-@FIGS@
+| calibrated ICODE (pass 1, pass 2), SCODE | 31 (31, 31), 6 | 56 (57, 55), 2 | 11 (12, 11), 7 | top |
+| f at ICODE 32, SCODE 6, before calibration | 100.6 MHz (+0.62 %) | 78.5 MHz (−21.53 %) | 119.7 MHz (+19.72 %) | top, first trial |
+| step of one code at the calibrated code | 0.94 % | 0.85 % | 0.96 % | top |
+| range: f at ICODE 0 and 63 (short runs) | 72.5, 131.5 MHz | 57.1, 106.3 MHz | 89.6, 154.7 MHz | top |
+| duty at CLK | 49.0 % | 49.3 % | 49.4 % | top |
+| drift at fixed VCTRL, no compensation | 14.0 % | 10.4 % | 15.5 % | drift |
+| f with EN held at 1.70 V, VDD 1.8 V: departure | −0.001 % | +0.001 % | −0.000 % | push |
 | core at the tt working point (VCTRL 1.015 V): f, S, tempco | 98.4 MHz, 1.16 /V, −0.138 %/K | 85.0 MHz, 1.14 /V, −0.098 %/K | 105.5 MHz, 1.17 /V, −0.155 %/K | ring, schematic |
 | S at −40 / 27 / 125 C at the working point | 1.18 / 1.15 / 1.08 /V | 0.97 / 0.95 / 0.90 /V | 1.27 / 1.26 / 1.21 /V | make grid, schematic |
 | one code at −40 / 27 / 125 C | 0.97 / 0.94 / 0.89 % | 0.80 / 0.79 / 0.74 % | 1.04 / 1.04 / 1.00 % | make grid, schematic |
@@ -178,11 +196,13 @@ failed is on the pending list `signoff/pending`.
 | `make blocks` | each block bench at tt, ss_cold and ff_hot, outside CI |
 | `make grid` | the core on a VCTRL by temperature grid at each corner: S, step, tempco, needed slope |
 | `make ring_mismatch` | the ring bench over 20 mismatch samples at each corner |
+| `make range_mismatch` | `top` over 4 mismatch samples at ss_cold and ff_hot, with their codes |
 | `make slope_table` | the slope bench at each corner, then the table's generator (about 20 min) |
 | `make crossings` | block benches at the range crossings |
 | `.ci/run` | installs make and pytest, then `make test` |
 
-@CITIME@
+CI took 536 s on a clean clone with an empty HOME on 8 cores, 476 s of it in `signoff run
+signoff/moltro.toml`.
 
 ### Calibration in the transistor benches
 
@@ -203,12 +223,26 @@ the drift without the control equation (`drift_fixed_pct`).
 
 ### Benches
 
-| bench | does | CPU |
+| bench | does | wall time in CI |
 |---|---|---|
-@BENCHES@
+| top | whole circuit, calibrated at the corner's temperature; range runs at codes 0 and 63 | 95 to 125 s a run |
+| drift | calibrated at 27 C, codes held from −40 to 125 C, a fixed-VCTRL core beside it | 99 to 168 s a run, samples included |
+| push | calibrated at 1.8 V, codes held at 1.75 and 1.85 V, and EN held at 1.70 V | 91 to 115 s a run |
+| startup | forced codes, supply ramp from zero, f 2 us after the ramp against a run from the operating point; one run each at −40 and 125 C, both at a 200 ps step | 83 to 142 s a run |
+| pm | loop gain of A1 at each SCODE, A2 at codes 0, 32, 63, and A3, by double injection | 26 to 35 s |
+| slope | pass 1 at 27 C, then every SCODE held over −40 to 125 C (`make slope_table`) | about 8 min a corner, outside CI |
+| grid | the core on 9 VCTRL values by 6 temperatures (`make grid`) | about 75 s, outside CI |
+| ring | the core at the tt working point (VCTRL 1.015 V): f, S, tempco, pushing, duty, currents | outside CI |
+| mirror | V→I saturation margin at VCTRL = 1.35 V, current at the working point (schematic only) | outside CI |
+| sensor | VS against temperature, loaded by the slope string | outside CI |
+| chain | k at every SCODE at −40, 27 and 125 C, offset and DAC gain, VS from the sensor | outside CI |
+| dac, dac_temp | DAC transfer, and its drift over temperature loaded by A2's network | outside CI |
+| dac_step | DAC steps 31 to 32 and 0 to 63 loaded by A2: residual at 1 us, time to half an LSB | outside CI |
+| switch | on-resistance of each DAC tree level and of the slope taps over 0.5 to 1.4 V | outside CI |
 
-Each whole-circuit bench's `minutes` is at least nine times its CPU here, so a run stays within
-a third of its limit on a machine three times slower.
+Wall times are each run's, in the CI run above, with eight simulations side by side. Each
+whole-circuit bench has 30 minutes, at least nine times its longest run here, so a run stays
+within a third of its limit on a machine three times slower.
 
 ## Design records
 
