@@ -130,7 +130,7 @@ simulated from their layouts. "Not built yet" means that the test is on the pend
      - The 64 codes do not cover mismatch: sigma(f) 6.5 % at fixed VCTRL
      - high
      - Current-path devices eight times larger (sources and diodes lvt PMOS 8/1, NMOS 4/1); the core centred on its extracted layout
-     - ``make ring_mismatch`` (20 samples, schematic, before centring): sigma 3.6 % tt, 4.5 % ss_cold, 3.0 % ff_hot, over the 2 % budget. The extracted core calibrates at ICODE 11, 31 and 54 (slope bench), so 3 sigma plus 2 spare codes does not fit at either end (pending: mismatch, range)
+     - ``make ring_mismatch`` (20 samples, schematic, before centring): sigma 3.6 % tt, 4.5 % ss_cold, 3.0 % ff_hot, over the 2 % budget. The extracted core calibrates at ICODE 11, 31 and 54 (slope bench), so 3 sigma plus 2 spare codes does not fit at either end; four samples each (make range_mismatch, extracted) calibrate at codes 50 to 57 at ss_cold and 8 to 13 at ff_hot, all within 0.36 % (pending: mismatch, range)
 
    * - R3
      - A slope table indexed by ICODE takes another corner's slope for a mismatch sample
@@ -154,16 +154,16 @@ simulated from their layouts. "Not built yet" means that the test is on the pend
      - m= on kit MOSFETs shares one mismatch draw among the copies
      - medium
      - Every m= on a kit MOSFET carries an equal mult= (sensor, op-amp, bias); own subcircuits carry no m=
-     - ``sensor`` at tt unchanged at nominal (701 mV, 1.85 mV/K, make blocks). The op-amp offset is not measured again yet (pending: offset)
+     - ``sensor`` at tt (signoff sim) unchanged at nominal, 701 mV and 1.85 mV/K. The op-amp offset is not measured again yet (pending: offset)
 
    * - R7
      - Benches measure gates not in the design, feed VS from 100 ohm, and read a dead trial as too fast
      - medium
-     - switch at the real sizes, chain from the sensor, a DAC step bench; each trial counts edges in a fixed window (10 to 80 ns), and fewer than two edges count 0 Hz
-     - Measurement tests (make test, 64 passed) cover the count on known pulses, a dead clock and the window. ``dac_step`` (make blocks, schematic): 31 to 32 settles within half an LSB in 669 ns tt, 667 ss_cold, 611 ff_hot, under the logic's 1 us wait
+     - switch at the real sizes, chain from the sensor, a DAC step bench; each trial counts edges in a fixed window (10 to 60 ns), and fewer than two edges count 0 Hz
+     - Measurement tests (make test, 64 passed) cover the count on known pulses, a dead clock and the window. ``dac_step`` (signoff sim at each corner, schematic): 31 to 32 settles within half an LSB in 669 ns tt, 667 ss_cold, 611 ff_hot, under the logic's 1 us wait
 
    * - R8
      - Whole-circuit runs over their time limits on a machine three times slower
      - high
-     - 80 ns trials from the operating point, two passes sharing their trials where the slope code is unchanged, long runs only for the final two codes, short held-code and range runs; minutes set to at least nine times the CPU here
-     - Each run's wall time in that CI run, eight side by side: top 95 to 125 s, drift 99 to 168 s, push 91 to 115 s, startup 83 to 142 s, each within a ninth of its 30 minutes (200 s)
+     - 60 ns trials from the operating point, two passes sharing their trials where the slope code is unchanged, long runs only for the final two codes, short held-code and range runs, start-up at a 200 ps step in both its runs; 30 minutes, at least nine times the longest run here
+     - Each run's wall time in the CI run of B5, eight side by side: top 95 to 125 s, drift 99 to 168 s, push 91 to 115 s, startup 83 to 142 s, each within a ninth of its 30 minutes (200 s)

@@ -227,8 +227,9 @@ SCODE 6; SCODE from the slope table at the pass-1 code; pass 2, the SAR again at
 (its trials are those of pass 1 where the SCODE is unchanged); then the nearer of the two codes
 that bracket the result. The SystemVerilog itself cannot run on the transistors within CI's time.
 Each trial starts from the operating point, where the ring runs at its final frequency from its
-first cycle, and counts the rising CLK edges from 10 to 80 ns with interpolated times
-(`benches/edges.inc`): three edges down to 43 MHz, and fewer than two count as 0 Hz, a slow code.
+first cycle, and counts the rising CLK edges from 10 to 60 ns with interpolated times
+(`benches/edges.inc`): two edges, so a frequency, down to 40 MHz, and fewer than two count as
+0 Hz, a slow code.
 The two final codes run 31 periods, and the post script `model/measure.py` measures them by
 interpolated crossings.
 

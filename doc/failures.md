@@ -111,14 +111,15 @@ from exploratory runs of those versions, which were not kept.
 - **A dead trial read as too fast.** The trim tested `f < target` on a measure that fails when
   the clock is dead, so the branch fell to "too fast" and the code moved down, where the logic
   would count 0 and move up. Its 20-cycle window after 120 ns could not see below 55.6 MHz. Fix:
-  every trial counts the rising edges in a fixed window (10 to 80 ns, three edges down to 43 MHz)
+  every trial counts the rising edges in a fixed window (10 to 60 ns, two edges down to 40 MHz)
   with interpolated times, and fewer than two edges count as 0 Hz (`benches/edges.inc`).
 - **Whole-circuit runs over their time on a slower machine.** A 480 ns trial took 19 to 25 s here
   and 55 s alone on another machine of the same kind, so top, drift and push reached their
   10-minute limits there. The DAC tree is three quarters of each transient; a larger time step
   moves f (0.19 % at 200 ps, 1.2 % at 500 ps) and tolerances buy under 15 %. Fix: the ring is at
-  its final frequency from its first cycle after the operating point, so trials run 80 ns and only
-  the two final neighbours run 31 periods. top now takes 74 s at tt, drift 118 s.
+  its final frequency from its first cycle after the operating point, so trials run 60 ns and only
+  the two final neighbours run long (31 periods, 11 in drift). In a CI run with eight runs side
+  by side, top takes 95 to 125 s a run and drift 99 to 168 s.
 - **Benches that described other circuits.** switch measured lvt gates of w 2 and 4 at l 0.35 that
   exist nowhere in the design, and chain fed VS through 100 ohm. Fix: switch measures each tree
   level's devices as `analog/dac_gen.py` sizes them and the slope taps; chain takes VS from the
