@@ -21,6 +21,7 @@ xen1 m1 enl n1 VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=
 * NMOS source, same size as the mirror diode
 xsn1 n1 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * MIM load: a fixed charge per swing keeps f/I nearly flat over temperature
+* 2.2 um square puts the drawn ring, with its wiring, at 100 MHz mid-range
 xc1 n1out VSS sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2
 
 * stage 2, drives OUT
