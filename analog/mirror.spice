@@ -3,6 +3,7 @@
 
 * Buffer EN locally: the share's triode device and the switches see a full VDD level,
 * so the EN pin only switches and never sets the current.
+* minimum inverters: they only hold DC levels
 xeip enb EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xein enb EN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xelp enl enb VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

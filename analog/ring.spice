@@ -2,6 +2,7 @@
 .subckt ring VBP VBN OUT VDD VSS EN
 
 * Buffer EN locally so that the stage-1 switches see full VDD levels
+* minimum inverters: they only hold DC levels
 xenbp enb EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xenbn enb EN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xenlp enl enb VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

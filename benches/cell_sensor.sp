@@ -9,8 +9,8 @@ rvref vref_src vref 100
 vvcm vcm_src 0 0.70
 rvcm vcm_src vcm 100
 
-* Load VS with R1 of the slope string at the default code into A1's virtual ground at VCM.
-xr1 vs vcm 0 sky130_fd_pr__res_high_po_0p35 l=1208.1
+* Load VS with R1 of the slope string at the default code, 6, into A1's virtual ground at VCM.
+xr1 vs vcm 0 sky130_fd_pr__res_high_po_0p35 l=1180.57
 * wire estimate 10 fF
 cw_vs vs 0 10f
 

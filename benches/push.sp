@@ -1,7 +1,7 @@
 * moltro push: calibrated at 27 C and 1.8 V, codes held at 1.75 and 1.85 V
 * The calibration (trim.inc) is the logic's sequence written in .control. The deck sets its own
 * supply, so each corner's vdd only names the process set. A last run holds EN at 1.70 V with
-* VDD at 1.8 V, since the mirror's supply share takes its gate from the EN pin.
+* VDD at 1.8 V, to show that EN's level does not set the ring current.
 
 .include conditions.inc
 .include ../analog/chain.spice
