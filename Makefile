@@ -5,7 +5,7 @@ BUILD := build
 PYTHON ?= python3
 CORNERS := tt ss_cold ff_hot
 BLOCK_BENCHES := sensor chain dac dac_temp dac_step switch mirror ring
-DRAWN := sensor mirror ring buffer
+DRAWN := sensor moltro_core buffer
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PDK_ROOT ?= /opt/pdk
 
@@ -58,7 +58,8 @@ blocks:
 	  grep -E "^$$bench " $(BUILD)/blocks/$$bench.$$corner.log; \
 	done; done
 
-# Draw the core in Magic: build/layout holds each cell, its devices and the core's GDS
+# Draw the sensor, the core and its buffer in Magic: build/layout holds each cell, its devices and
+# the core's GDS
 layout:
 	@echo "make: layout of the drawn core"
 	@rm -rf $(BUILD)/layout && mkdir -p $(BUILD)/layout
@@ -135,16 +136,16 @@ grid:
 	  echo "$$figures" | sed "s/^ */$$corner: /"; \
 	done
 
-# Run the ring bench over 20 mismatch samples at each corner and print sigma/mean of f
+# Run the ring bench over 16 mismatch samples at each corner and print sigma/mean of f
 ring_mismatch:
 	@mkdir -p $(BUILD)/ring_mismatch
 	@for corner in $(CORNERS); do \
-	  echo "make: ring mismatch at $$corner (20 samples, two at a time)"; \
-	  signoff sim $(CONFIG) ring --corner $$corner --samples 20 -j 2 --out $(BUILD)/ring_mismatch/$$corner \
+	  echo "make: ring mismatch at $$corner (16 samples, two at a time)"; \
+	  signoff sim $(CONFIG) ring --corner $$corner --samples 16 -j 2 --out $(BUILD)/ring_mismatch/$$corner \
 	    > $(BUILD)/ring_mismatch/$$corner.log || exit 1; \
 	  cat $(BUILD)/ring_mismatch/$$corner/spec/ring/$${corner}_sample_*/run.log | awk -v corner=$$corner \
 	    '$$1 == "ring_f_mhz" { n++; s += $$3; q += $$3*$$3 } \
-	     END { if (n < 20) { print "make: only " n " samples of ring_f_mhz at " corner; exit 1 } \
+	     END { if (n < 16) { print "make: only " n " samples of ring_f_mhz at " corner; exit 1 } \
 	           m = s/n; sd = sqrt((q - n*m*m)/(n - 1)); \
 	           printf "%s: ring_f_mhz mean %.2f, sigma %.2f, sigma/mean %.2f %% over %d samples\n", corner, m, sd, 100*sd/m, n }' \
 	    || exit 1; \

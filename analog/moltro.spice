@@ -1,21 +1,5 @@
 * moltro clock top
 
-* drawn core: mirror, ring and buffer
-* Each leaf is simulated from its extracted layout. The core cell places the leaves without
-* drawing the joins between them, so those joins keep their wire estimates.
-.subckt moltro_core VCTRL CLK VDD VSS EN
-xmirror VCTRL VBP VBN VDD VSS EN mirror
-* wire estimates 4 fF each, mirror beside the ring row
-cw_vbp VBP VSS 4f
-cw_vbn VBN VSS 4f
-xring VBP VBN RING VDD VSS EN ring
-* wire estimate 2 fF, ring to buffer
-cw_ring RING VSS 2f
-xbuffer RING CLK VDD VSS buffer
-* wire estimate 5 fF, buffer to the core's edge
-cw_clk CLK VSS 5f
-.ends moltro_core
-
 .subckt moltro VDD VSS VREF VCM EN ICODE0 ICODE1 ICODE2 ICODE3 ICODE4 ICODE5 SCODE0 SCODE1 SCODE2 CLK
 
 * sensor beside the ring

@@ -1,13 +1,11 @@
-* ring oscillator with mirror, buffer and divider load
+* drawn core: ring oscillator with its bias and buffer, into the divider load
 
 * Derive the supply from vdd so that the deck can step it with alterparam.
 .param vsupply={vdd} vcontrol=1.015
 
-* supply each block through its own ammeter
+* supply the core through an ammeter
 vvdd vdd 0 {vsupply}
-vmirror vdd vdd_mirror 0
-vring vdd vdd_ring 0
-vbuffer vdd vdd_buffer 0
+vcore vdd vdd_core 0
 
 * drive VCTRL through 1 kohm
 vctrl ctrl_src 0 {vcontrol}
@@ -17,21 +15,15 @@ rctrl ctrl_src vctrl 1k
 ven en_src 0 pwl(0 0 3n 0 3.05n {vsupply})
 ren en_src en 1k
 
-* place the core with wire estimates
-xmirror vctrl vbp vbn vdd_mirror 0 en mirror
-cw_vbp vbp 0 4f
-cw_vbn vbn 0 4f
-xring vbp vbn ring vdd_ring 0 en ring
-cw_ring ring 0 2f
-xbuffer ring clk vdd_buffer 0 buffer
-cw_clk clk 0 5f
+* place the core as one cell, its joins drawn
+xcore vctrl clk vdd_core 0 en moltro_core
 
 * Load CLK with the divider, a kit flop on its own supply, plus 20 fF.
 vvddl vddl 0 {vsupply}
 xdiv clk d 0 0 vddl vddl q d sky130_fd_sc_hd__dfxbp_1
 cclk clk 0 20f
 
-.save v(clk) i(vmirror) i(vring) i(vbuffer)
+.save v(clk) i(vcore)
 
 .control
 * Measure 20 cycles by interpolated crossings after 60 ns of settling; 400 ns reaches down to 59 MHz.
@@ -54,7 +46,7 @@ meas tran t_stop when v(clk)=0.9 rise=21 td=60n
 let f_run = 20/(t_stop-t_start)
 set f_high = "$&f_run"
 
-* measure frequency, duty and currents at the working point, VCTRL = 1.015 V
+* measure frequency, duty and current at the working point, VCTRL = 1.015 V
 alterparam vcontrol=1.015
 reset
 tran 100p 400n
@@ -62,20 +54,12 @@ meas tran t_start when v(clk)=0.9 rise=1 td=60n
 meas tran t_stop when v(clk)=0.9 rise=21 td=60n
 meas tran t_fall_first when v(clk)=0.9 fall=1 td=t_start
 meas tran t_fall_last when v(clk)=0.9 fall=1 td=t_stop
-meas tran i_mirror avg i(vmirror) from=t_start to=t_stop
-meas tran i_ring avg i(vring) from=t_start to=t_stop
-meas tran i_buffer avg i(vbuffer) from=t_start to=t_stop
+meas tran i_core avg i(vcore) from=t_start to=t_stop
 let f_run = 20/(t_stop-t_start)
 let duty = 50*((t_fall_first-t_start)+(t_fall_last-t_stop))*f_run
-let ua_mirror = 1e6*i_mirror
-let ua_ring = 1e6*i_ring
-let ua_buffer = 1e6*i_buffer
-let ua_total = ua_mirror+ua_ring+ua_buffer
+let ua_total = 1e6*i_core
 set f_mid = "$&f_run"
 set duty_mid = "$&duty"
-set ua_mirror = "$&ua_mirror"
-set ua_ring = "$&ua_ring"
-set ua_buffer = "$&ua_buffer"
 set ua_total = "$&ua_total"
 
 * Sweep temperature; reset restores the deck's temperature, so set it after each reset.
@@ -148,9 +132,6 @@ let ring_push_pct = 100*($f_vhigh - $f_vlow)/($f_vhigh + $f_vlow)
 let ring_push_room_pct = 100*($f_room_vhigh - $f_room_vlow)/($f_room_vhigh + $f_room_vlow)
 let ring_duty_pct = $duty_mid
 let ring_ua = $ua_total
-let ring_mirror_ua = $ua_mirror
-let ring_core_ua = $ua_ring
-let ring_buffer_ua = $ua_buffer
 let ring_f_cold_mhz = $f_cold/1e6
 let ring_f_hot_mhz = $f_hot/1e6
 echo "ring_f_mhz = $&ring_f_mhz"
@@ -160,9 +141,6 @@ echo "ring_push_pct = $&ring_push_pct"
 echo "ring_push_room_pct = $&ring_push_room_pct"
 echo "ring_duty_pct = $&ring_duty_pct"
 echo "ring_ua = $&ring_ua"
-echo "ring_mirror_ua = $&ring_mirror_ua"
-echo "ring_core_ua = $&ring_core_ua"
-echo "ring_buffer_ua = $&ring_buffer_ua"
 echo "ring_f_cold_mhz = $&ring_f_cold_mhz"
 echo "ring_f_hot_mhz = $&ring_f_hot_mhz"
 .endc

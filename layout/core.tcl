@@ -1,7 +1,8 @@
 # moltro drawn core
 
 # Device sizes: width of a finger um, length um, fingers (resistor: width, total length, segments;
-# capacitor: width, length)
+# capacitor: width, length). ring.pd and ring.nd are the mirror's diodes and its VBN copy, drawn in
+# the ring's source rows as three chains of three of the sources' unit in series, nine fingers.
 array set size {
     sensor.p    {20 0.35 24}
     sensor.nl   {2.03 16 1}
@@ -12,17 +13,17 @@ array set size {
     mirror.envi {2 0.15 1}
     mirror.rs   {0.35 70 2}
     mirror.ens  {0.42 6 1}
-    mirror.pd   {8 1 1}
-    mirror.nd   {4 1 1}
     ring.inv    {0.42 0.15 1}
     ring.sp     {8 1 1}
+    ring.pd     {8 1 9}
     ring.ip     {1.68 0.5 1}
     ring.in     {1.68 0.5 1}
     ring.sn     {4 1 1}
+    ring.nd     {4 1 9}
     ring.ep     {0.42 0.15 1}
     ring.en     {1.68 0.15 1}
     ring.hold   {0.42 0.15 1}
-    ring.cap    {2.2 2.2}
+    ring.cap    {2.41 2.41}
     buffer.p1   {0.84 0.15 1}
     buffer.n1   {0.42 0.15 1}
     buffer.p2   {1.68 0.15 1}
@@ -227,6 +228,20 @@ proc tie_dummy {dev net side} {
         [expr {[lindex $xs end] + 0.115}] [expr {$side eq "up" ? $b1 : $e0}]
 }
 
+# Name the stripes of n chains of n fingers in series: the outer and inner nets in turn at the
+# chains' ends, and the joins inside each chain left unnamed
+proc series {dev outer inner n} {
+    global at
+    set xs [lsort -real [concat [dict get $at $dev $outer] [dict get $at $dev $inner]]]
+    set ends($outer) {}
+    set ends($inner) {}
+    for {set k 0} {$k <= $n} {incr k} {
+        lappend ends([expr {$k % 2 ? $inner : $outer}]) [lindex $xs [expr {$k * $n}]]
+    }
+    dict set at $dev $outer $ends($outer)
+    dict set at $dev $inner $ends($inner)
+}
+
 # Join a diode's drain stripe to its gate contacts
 proc diode {dev net side} {
     set x [lindex [stripes $dev $net] end]
@@ -269,10 +284,9 @@ proc report {cell} {
 }
 
 # Paint a via stack from a landing of m1 up to m4, each via a step above the last
-proc stack {x y} {
+proc stack {x y {step 0.5}} {
     set x [expr {round($x * 100) / 100.0}]
     set y [expr {round($y * 100) / 100.0}]
-    set step 0.5
     via1 $x $y
     paintbox m2 [expr {$x - 0.15}] [expr {$y - 0.2}] [expr {$x + 0.15}] [expr {$y + $step + 0.2}]
     paintbox via2 [expr {$x - 0.14}] [expr {$y + $step - 0.14}] [expr {$x + 0.14}] [expr {$y + $step + 0.14}]
@@ -280,6 +294,16 @@ proc stack {x y} {
     # Draw via3 0.32 um wide: narrower gets no cut
     paintbox via3 [expr {$x - 0.16}] [expr {$y + 2 * $step - 0.16}] [expr {$x + 0.16}] [expr {$y + 2 * $step + 0.16}]
     paintbox m4 [expr {$x - 0.2}] [expr {$y + 2 * $step - 0.2}] [expr {$x + 0.2}] [expr {$y + 2 * $step + 0.2}]
+}
+
+# Paint a via stack from a landing of m1 up to m3, the via2 a step above the via1
+proc stack3 {x y step} {
+    set x [expr {round($x * 100) / 100.0}]
+    set y [expr {round($y * 100) / 100.0}]
+    via1 $x $y
+    paintbox m2 [expr {$x - 0.15}] [expr {$y - 0.2}] [expr {$x + 0.15}] [expr {$y + $step + 0.2}]
+    paintbox via2 [expr {$x - 0.14}] [expr {$y + $step - 0.14}] [expr {$x + 0.14}] [expr {$y + $step + 0.14}]
+    paintbox m3 [expr {$x - 0.2}] [expr {$y + $step - 0.2}] [expr {$x + 0.2}] [expr {$y + $step + 0.2}]
 }
 
 # Draw a MIM capacitor into its own cell and return its plate's box, contact end up, in um
@@ -295,12 +319,13 @@ proc capacitor {cell key} {
     return [list [expr {-$cy1}] $cx0 [expr {-$cy0}] $cx1 [expr {-$y1 / 200.0}] [expr {$x0 / 200.0}] [expr {-$y0 / 200.0}] [expr {$x1 / 200.0}]]
 }
 
-# Ring: a column for each stage with its capacitor over its PMOS source, the EN buffer at the ends
+# Ring: a column for each stage with its capacitor over its PMOS source, the EN buffer at the ends,
+# and the bias diodes in the source rows between the stages
 proc draw_ring {} {
-    global at size gate column column_low column_high
+    global at size gate column column_low column_high join
     set at {}
-    set cell ring
-    lassign [capacitor ring_cap ring.cap] px0 py0 px1 py1 bx0 by0 bx1 by1
+    set cell core_ring
+    lassign [capacitor core_ring_cap ring.cap] px0 py0 px1 py1 bx0 by0 bx1 by1
     set cap_width [expr {$bx1 - $bx0}]
     # Space the stages by the widest stage device, or by the capacitors of stages 1 and 3
     set widest 0
@@ -308,10 +333,17 @@ proc draw_ring {} {
         lassign $size($key) w l fingers
         set widest [expr {max($widest, $fingers * ($l + 0.29) + 0.29)}]
     }
-    set pitch [expr {max($widest + 0.52, ($cap_width + 0.5) / 2)}]
+    # Columns: dummy, stage 1, VBP diode, stage 2, VBN copy, stage 3, dummy, 1 um apart
+    lassign $size(ring.pd) - lpd fpd
+    set wide [expr {$fpd * ($lpd + 0.29) + 0.29}]
+    set step [expr {$widest / 2 + 1.0 + $wide / 2}]
     set xe 0.0
-    foreach k {1 2 3} {set xs($k) [expr {$xe + $k * $pitch}]}
-    set xh [expr {$xe + 4 * $pitch}]
+    set xs(1) [expr {$xe + $widest + 1.0}]
+    set xd [expr {$xs(1) + $step}]
+    set xs(2) [expr {$xd + $step}]
+    set xc [expr {$xs(2) + $step}]
+    set xs(3) [expr {$xc + $step}]
+    set xh [expr {$xs(3) + $widest + 1.0}]
     set side_step [expr {max(1.2, $widest / 2 + 0.75)}]
     set xi [expr {$xh + $side_step}]
     set xa [expr {$xe - $side_step}]
@@ -329,9 +361,13 @@ proc draw_ring {} {
     set top_n [expr {$top_in - $win - 0.6}]
     set bottom_n [expr {$top_n - $wsn}]
 
-    # Place the PMOS sources between dummies, gates up
+    # Place the PMOS sources, the VBP diode and its VBN copy in one row between dummies, gates up
     put $cell dpl pfet_01v8_lvt ring.sp $xe $top_p up {VDD VDD} dummy
     foreach k {1 2 3} {put $cell sp$k pfet_01v8_lvt ring.sp $xs($k) $top_p up [list VDD p$k]}
+    put $cell pd pfet_01v8_lvt ring.pd $xd $top_p up {VDD VBP}
+    put $cell pc pfet_01v8_lvt ring.pd $xc $top_p up {VDD VBN}
+    series pd VDD VBP 3
+    series pc VDD VBN 3
     put $cell dpr pfet_01v8_lvt ring.sp $xh $top_p up {VDD VDD} dummy
     # Place the PMOS switches, the EN pull-up and the EN buffer's PMOS, gates down
     put $cell enlp pfet_01v8 ring.inv $xa $bottom_ip down {VDD enl}
@@ -348,20 +384,60 @@ proc draw_ring {} {
     put $cell in3 nfet_01v8_lvt ring.in $xs(3) $top_in up {n3 n3out} bare
     put $cell hold nfet_01v8 ring.hold $xh $top_in up {OUT VSS}
     put $cell enbn nfet_01v8 ring.inv $xi $top_in up {enb VSS}
-    # Place the NMOS sources between dummies, gates down
+    # Place the NMOS sources and the VBN diode in one row between dummies, gates down: the diode
+    # under the copy, and a dummy of the sources' size under the VBP diode
     put $cell dnl nfet_01v8 ring.sn $xe $bottom_n down {VSS VSS} dummy
     foreach k {1 2 3} {put $cell sn$k nfet_01v8 ring.sn $xs($k) $bottom_n down [list VSS n$k]}
+    put $cell dnm nfet_01v8 ring.nd $xd $bottom_n down {VSS VSS}
+    put $cell nd nfet_01v8 ring.nd $xc $bottom_n down {VSS VBN}
+    series nd VSS VBN 3
     put $cell dnr nfet_01v8 ring.sn $xh $bottom_n down {VSS VSS} dummy
     load $cell
 
-    # Join the source gates to VBP and VBN, tie the dummies' gates to their stripes
-    foreach net {VBP VBN} row {sp sn} index {1 2} {
-        lassign [pad ${row}1] a0 b0
-        lassign [pad ${row}3] - - a1 b1
-        paintbox m1 $a0 $b0 $a1 $b1
-        pin $net $index metal1 $a0 $b0 $a1 $b1
+    # Join the source gates to VBP along the PMOS row
+    lassign [pad sp1] a0 b0
+    lassign [pad sp3] - - a1 b1
+    paintbox m1 $a0 $b0 $a1 $b1
+    pin VBP 1 metal1 $a0 $b0 $a1 $b1
+    # Join the NMOS gates to VBN from stage 2 to stage 3, and hop stage 1's over the middle dummy
+    lassign [pad sn2] a0 b0
+    lassign [pad sn3] - - a1 b1
+    paintbox m1 $a0 $b0 $a1 $b1
+    pin VBN 2 metal1 $a0 $b0 $a1 $b1
+    set y [expr {round(($b0 + $b1) / 2 * 100) / 100.0}]
+    # Land on a gate, where no stripe ends above the pad
+    set right [expr {([lindex [stripes sn1 n1] 0] + [lindex [stripes sn1 VSS] end]) / 2}]
+    set left [expr {([lindex [stripes sn2 n2] 0] + [lindex [stripes sn2 VSS] 0]) / 2}]
+    hop [expr {round($right * 100) / 100.0}] [expr {round($left * 100) / 100.0}] $y
+    # Tie the dummies' gates to their stripes
+    foreach dev {dpl dpr dnl dnm dnr} net {VDD VDD VSS VSS VSS} side {up up down down down} {tie_dummy $dev $net $side}
+    set join(VBP) [list [expr {[lindex [pad sp1] 0] + 0.2}] [expr {([lindex [pad sp1] 1] + [lindex [pad sp1] 3]) / 2}]]
+    # Join each diode's drain stripe to its gates
+    foreach x [stripes pd VBP] {
+        paintbox m1 [expr {$x - 0.115}] [lindex [ends pd] 1] [expr {$x + 0.115}] [lindex [pad pd] 1]
     }
-    foreach dev {dpl dpr dnl dnr} net {VDD VDD VSS VSS} side {up up down down} {tie_dummy $dev $net $side}
+    foreach x [stripes nd VBN] {
+        paintbox m1 [expr {$x - 0.115}] [lindex [pad nd] 3] [expr {$x + 0.115}] [lindex [ends nd] 0]
+    }
+    # Drop the copy's drain to the VBN diode on metal 3, clear of the ring's metal 2 between the rows
+    # Join the chains' ends of the copy under it, and of the diode over it, by metal 1 to the
+    # column's middle, farthest from the capacitors
+    set x [expr {round($xc * 100) / 100.0}]
+    set xn $x
+    set e0 [lindex [ends pc] 0]
+    set ya [expr {$e0 - 0.3}]
+    foreach xv [stripes pc VBN] {paintbox m1 [expr {$xv - 0.115}] [expr {$ya - 0.115}] [expr {$xv + 0.115}] $e0}
+    paintbox m1 [expr {min($x, [lindex [stripes pc VBN] 0]) - 0.115}] [expr {$ya - 0.115}] \
+        [expr {max($x, [lindex [stripes pc VBN] end]) + 0.115}] [expr {$ya + 0.115}]
+    stack3 $x $ya 0.6
+    set e1 [lindex [ends nd] 1]
+    set yb [expr {$e1 + 0.3}]
+    foreach xv [stripes nd VBN] {paintbox m1 [expr {$xv - 0.115}] $e1 [expr {$xv + 0.115}] [expr {$yb + 0.115}]}
+    paintbox m1 [expr {min($xn, [lindex [stripes nd VBN] 0]) - 0.115}] [expr {$yb - 0.115}] \
+        [expr {max($xn, [lindex [stripes nd VBN] end]) + 0.115}] [expr {$yb + 0.115}]
+    stack3 $xn $yb 0.6
+    paintbox m3 [expr {$x - 0.2}] [expr {$yb + 0.4}] [expr {$xn + 0.2}] [expr {$ya + 0.8}]
+    set vbn_top [expr {$ya + 0.8}]
 
     # Join each source's drain to its switch through the gap between the rows
     set gap_p [expr {$top_ip + 0.3}]
@@ -422,6 +498,7 @@ proc draw_ring {} {
     paintbox m2 [expr {$x1 - 0.15}] [expr {$y0 - 0.15}] [expr {$x1 + 0.15}] $y1
     paintbox m2 [expr {$x1 - 0.2}] [expr {$y1 - 0.2}] [expr {$x1 + 0.2}] [expr {$y1 + 0.2}]
     pin OUT 3 metal2 $x0 [expr {$y0 - 0.15}] $x1 [expr {$y0 + 0.15}]
+    set join(OUT) [list $x1 $y0]
     # Feed enl to the EN devices' gates beside its buffer
     paintbox m1 [expr {$column(enl) - 0.13}] [expr {$middle - 0.115}] $gate(ep1) [expr {$middle + 0.115}]
     # Run enb round the outside from its buffer's drain to the enl buffer's gates
@@ -432,31 +509,28 @@ proc draw_ring {} {
     paintbox m1 [expr {$right - 0.115}] [expr {$low - 0.115}] [expr {$right + 0.115}] [lindex [ends enbn] 0]
     paintbox m1 [expr {$left - 0.115}] [expr {$low - 0.115}] [expr {$right + 0.115}] [expr {$low + 0.115}]
     pin EN 6 metal1 [expr {$gate(enbp) - 0.13}] $c1 [expr {$gate(enbp) + 0.13}] $b0
+    set join(EN) [list $gate(enbp) $c1 $b0]
 
-    # Place the capacitors over the PMOS sources, stages 1 and 3 low, stage 2 high between them
+    # Place the capacitors over the PMOS sources in one row
     set low_y [expr {-$wsp - $by0}]
-    set high_y [expr {$low_y + $by1 - $by0 + 0.15}]
-    foreach k {1 2 3} net {n1out OUT n3out} oy [list $low_y $high_y $low_y] {
+    foreach k {1 2 3} net {n1out OUT n3out} oy [list $low_y $low_y $low_y] {
         set ox [expr {$xs($k) - ($px0 + $px1) / 2}]
         box values [u $ox] [u $oy] [u $ox] [u $oy]
-        getcell ring_cap 270 child 0 0
+        getcell core_ring_cap 270 child 0 0
         # Stack the node up to metal 4 and run it into the top plate
         stack $column($net) $middle
-        set x [expr {$k == 2 ? $xs(2) : $column($net)}]
+        set x $column($net)
         set y [expr {$middle + 1.0}]
         paintbox m4 [expr {min($x, $column($net)) - 0.2}] [expr {$y - 0.2}] [expr {max($x, $column($net)) + 0.2}] [expr {$y + 0.2}]
         paintbox m4 [expr {$x - 0.2}] $y [expr {$x + 0.2}] [expr {$oy + ($py0 + $py1) / 2}]
     }
-    # Join the bottom plates into one: the kit keeps separate plates 1.2 um apart
-    set plate_top [expr {$high_y + $by1}]
+    # Join the bottom plates along their tops, clear of the VBN drop between them
+    set plate_top [expr {$low_y + $by1}]
     set plate_bottom [expr {$low_y + $by0}]
     set plate_left [expr {$xs(1) - ($px0 + $px1) / 2 + $bx0}]
     set plate_right [expr {$xs(3) - ($px0 + $px1) / 2 + $bx1}]
-    paintbox m3 $plate_left $plate_bottom $plate_right $plate_top
-    # Clear the plate under stage 2's lead between the low capacitors
-    set gap [expr {$pitch - ($bx1 - $bx0) / 2}]
-    box values [u [expr {$xs(2) - $gap}]] [u $plate_bottom] [u [expr {$xs(2) + $gap}]] [u [expr {$high_y + $by0}]]
-    erase m3
+    set strip [expr {max($plate_top - 1.0, $vbn_top + 0.35)}]
+    paintbox m3 $plate_left $strip $plate_right $plate_top
 
     # Lay the rings, run VDD and VSS on metal 2 across the source rows to them
     lassign [enclose $well] nx0 nx1 px0 px1
@@ -469,14 +543,18 @@ proc draw_ring {} {
             set x [lindex [stripes $buffer $net] 0]
             paintbox m1 [expr {$x - 0.115}] $y [expr {$x + 0.115}] [lindex [ends $buffer] [expr {$net eq "VDD"}]]
         }
-        rail $net $index $y $x0 $x1 [list {*}$buffers d[string index $row 1]l ${row}1 ${row}2 ${row}3 d[string index $row 1]r]
+        set row_devices [expr {$net eq "VDD" ? {pd pc} : {dnm nd}}]
+        rail $net $index $y $x0 $x1 [list {*}$buffers d[string index $row 1]l ${row}1 ${row}2 ${row}3 {*}$row_devices d[string index $row 1]r]
+        set join(rail,$net) [list $y $x0 $x1]
     }
     # Run the bottom plates down the right side to the VSS rail
     set x [expr {$px1 - 0.6}]
     paintbox m3 $plate_right $plate_bottom [expr {$x + 0.25}] $plate_top
     paintbox m3 [expr {$x - 0.25}] [expr {$rail(VSS) - 0.25}] [expr {$x + 0.25}] $plate_top
     paintbox via2 [expr {$x - 0.14}] [expr {$rail(VSS) - 0.14}] [expr {$x + 0.14}] [expr {$rail(VSS) + 0.14}]
-    report ring
+    set join(plate) [list $x [expr {$rail(VSS) - 0.25}] $plate_top]
+    set join(n1out) [list $column(n1out) $middle]
+    report core_ring
 }
 
 # Sensor: PMOS fingers between dummies over the two NMOS diodes, VS down the right side
@@ -530,43 +608,32 @@ proc draw_sensor {} {
     report sensor
 }
 
-# Mirror: EN buffer on the left, matched diodes between dummies, V->I, supply share and their poly below
-proc draw_mirror {} {
-    global at size gate column column_low column_high
+# Bias: the mirror's EN buffer over its V->I, supply share and their poly; its diodes are drawn
+# in the ring's source rows
+proc draw_bias {} {
+    global at size gate column column_low column_high join
     set at {}
-    set cell mirror
-    lassign $size(mirror.pd) wpd lpd
-    lassign $size(mirror.nd) wnd
+    set cell core_bias
     lassign $size(mirror.inv) winv
+    lassign $size(mirror.vi) - lvi
     lassign $size(mirror.ens) - lens
-    set pitch [expr {$lpd + 0.58 + 0.52}]
+    set pitch [expr {$lvi + 0.58 + 0.52}]
     set xa 0.0
     set xb $pitch
-    foreach k {2 3 4 5} {set xc($k) [expr {$k * $pitch}]}
 
-    # Rows from the top: diodes, EN buffer, well edge, EN buffer, NMOS diode, V->I and switches, poly
-    set top_ip [expr {-$wpd - 0.6}]
-    set bottom_ip [expr {$top_ip - $winv}]
+    # Rows from the top: VDD rail, EN buffer, well edge, EN buffer, VSS rail, V->I and switches, poly
+    set bottom_ip [expr {-$winv}]
     set well [expr {$bottom_ip - 0.7}]
     set top_in [expr {$bottom_ip - 1.35}]
-    set top_n [expr {$top_in - $winv - 0.6}]
-    set bottom_n [expr {$top_n - $wnd}]
-    set top_v [expr {$bottom_n - 1.6}]
+    set rail_vdd 0.45
+    set rail_vss [expr {$top_in - $winv - 0.45}]
+    set top_v [expr {$rail_vss - 1.3}]
 
-    # Place the PMOS diode and its copy between dummies, gates up
-    put $cell dl pfet_01v8_lvt mirror.pd $xc(2) 0 up {VDD VDD} dummy
-    put $cell pd pfet_01v8_lvt mirror.pd $xc(3) 0 up {VDD VBP}
-    put $cell pc pfet_01v8_lvt mirror.pd $xc(4) 0 up {VDD VBN}
-    put $cell dr pfet_01v8_lvt mirror.pd $xc(5) 0 up {VDD VDD} dummy
     # Place the EN buffer: two inverters as columns
     put $cell eip pfet_01v8 mirror.inv $xa $bottom_ip down {VDD enb}
     put $cell elp pfet_01v8 mirror.inv $xb $bottom_ip down {VDD enl}
     put $cell ein nfet_01v8 mirror.inv $xa $top_in up {VSS enb}
     put $cell eln nfet_01v8 mirror.inv $xb $top_in up {VSS enl}
-    # Place the NMOS diode under the PMOS copy, between dummies, gates down
-    put $cell dnl nfet_01v8 mirror.nd $xc(3) $bottom_n down {VSS VSS} dummy
-    put $cell nd nfet_01v8 mirror.nd $xc(4) $bottom_n down {VSS VBN}
-    put $cell dnr nfet_01v8 mirror.nd $xc(5) $bottom_n down {VSS VSS} dummy
     # Place the V->I, its enable switch and the share's triode device, gates up
     put $cell vi nfet_01v8_lvt mirror.vi $xa $top_v up {vis VBP}
     put $cell envi nfet_01v8 mirror.envi $xb $top_v up {VSS vr1}
@@ -574,25 +641,15 @@ proc draw_mirror {} {
     put $cell ens nfet_01v8 mirror.ens $xens $top_v up {VSS rs}
     load $cell
 
-    # Join the diodes' gates to VBP and VBN, tie the dummies' gates to their stripes
-    lassign [pad pd] a0 b0
-    lassign [pad pc] - - a1 b1
-    paintbox m1 $a0 $b0 $a1 $b1
-    pin VBP 2 metal1 $a0 $b0 $a1 $b1
-    diode pd VBP up
-    diode nd VBN down
-    foreach dev {dl dr dnl dnr} net {VDD VDD VSS VSS} side {up up down down} {tie_dummy $dev $net $side}
-    # Drop the copy's drain straight to the NMOS diode
-    set x [lindex [stripes pc VBN] 0]
-    paintbox m1 [expr {$x - 0.115}] [lindex [ends nd] 1] [expr {$x + 0.115}] [lindex [ends pc] 0]
-    pin VBN 3 metal1 [expr {$x - 0.115}] [lindex [ends nd] 1] [expr {$x + 0.115}] [lindex [ends pc] 0]
-
     # Join the EN buffer's columns, feed enb to the second inverter's gates
     pair eip ein enb 1 0.15
     pair elp eln enl 1 0.15
     lassign [pad elp] a0 b0 a1 b1
     paintbox m1 [expr {$column(enb) - 0.13}] $b0 $a1 $b1
-    pin EN 6 metal1 [expr {$gate(eip) - 0.13}] [lindex [pad ein] 3] [expr {$gate(eip) + 0.13}] [lindex [pad eip] 1]
+    set low [lindex [pad ein] 3]
+    set high [lindex [pad eip] 1]
+    pin EN 6 metal1 [expr {$gate(eip) - 0.13}] $low [expr {$gate(eip) + 0.13}] $high
+    set join(bias_EN) [list $gate(eip) $low $high]
     # Run enl down to the switches' gates
     lassign [pad envi] a0 b0 - b1
     lassign [pad ens] - - a1
@@ -601,6 +658,7 @@ proc draw_mirror {} {
     paintbox m1 $a0 $b0 [expr {$column(enl) + 0.13}] $b1
     lassign [pad vi] a0 b0 a1 b1
     pin VCTRL 1 metal1 $a0 $b0 $a1 $b1
+    set join(VCTRL) [list $a0 $b0 $a1 $b1]
 
     # Place the poly below: the V->I's under its source, the share's under the triode device's drain
     set top_r [expr {[lindex [ends vi] 0] - 1.2}]
@@ -619,40 +677,43 @@ proc draw_mirror {} {
     paintbox m1 [expr {$hx - 0.125}] [expr {$low - 0.23}] [expr {$x + 0.115}] $low
     paintbox m1 [expr {$x - 0.115}] [expr {$low - 0.23}] [expr {$x + 0.115}] [lindex [ends envi] 0]
 
-    # Run VBP from the diodes' gates round the right side to the V->I's drain and the share's poly
+    # Run VBP up the right side from the share's poly and the V->I's drain to a landing over the VDD rail
     lassign [head rs VBP] vx vy
     select top cell
     set right [expr {max($vx, [lindex [box values] 2] / 200.0 + 0.5)}]
-    lassign [pad pc] - b0 a1 b1
-    set y [expr {($b0 + $b1) / 2}]
-    hop [expr {$a1 - 0.2}] $right $y
-    paintbox m1 [expr {$right - 0.13}] [expr {$vy - 0.13}] [expr {$right + 0.13}] $y
+    set top [expr {$rail_vdd + 0.7}]
+    paintbox m1 [expr {$right - 0.13}] [expr {$vy - 0.13}] [expr {$right + 0.13}] [expr {$top + 0.2}]
     paintbox m1 [expr {$vx - 0.13}] [expr {$vy - 0.13}] [expr {$right + 0.13}] [expr {$vy + 0.13}]
+    via1 $right $top
+    pin VBP 2 metal1 [expr {$right - 0.13}] $vy [expr {$right + 0.13}] $top
+    set join(bias_VBP) [list $right $top]
     set x [lindex [stripes vi VBP] 0]
     set y [expr {[lindex [ends vi] 0] - 0.6}]
     hop $x $right $y
     paintbox m1 [expr {$x - 0.115}] $y [expr {$x + 0.115}] [lindex [ends vi] 0]
 
-    # Lay the rings, run VDD across the PMOS row and VSS across the NMOS rows
+    # Lay the rings, run VDD over the PMOS row and VSS under the NMOS rows
     foreach dev {eip elp} {
         set x [lindex [stripes $dev VDD] 0]
-        paintbox m1 [expr {$x - 0.115}] [lindex [ends $dev] 1] [expr {$x + 0.115}] [expr {-$wpd / 2}]
+        paintbox m1 [expr {$x - 0.115}] [lindex [ends $dev] 1] [expr {$x + 0.115}] $rail_vdd
     }
     foreach dev {ein eln} {
         set x [lindex [stripes $dev VSS] 0]
-        paintbox m1 [expr {$x - 0.115}] [expr {($top_n + $bottom_n) / 2}] [expr {$x + 0.115}] [lindex [ends $dev] 0]
+        paintbox m1 [expr {$x - 0.115}] $rail_vss [expr {$x + 0.115}] [lindex [ends $dev] 0]
     }
     lassign [enclose $well] nx0 nx1 px0 px1
-    rail VDD 4 [expr {-$wpd / 2}] $nx0 $nx1 {eip elp dl pd pc dr}
-    rail VSS 5 [expr {($top_n + $bottom_n) / 2}] $px0 $px1 {ein eln dnl nd dnr}
+    rail VDD 4 $rail_vdd $nx0 $nx1 {eip elp}
+    rail VSS 5 $rail_vss $px0 $px1 {ein eln}
     lassign [ends envi] e0 e1
-    rail VSS 0 [expr {$e1 - 0.3}] $px0 $px1 {envi ens}
-    report mirror
+    set rail_low [expr {$e1 - 0.3}]
+    rail VSS 0 $rail_low $px0 $px1 {envi ens}
+    set join(bias_rails) [list VDD $rail_vdd $nx1 VSS $rail_vss $px1 VSS $rail_low $px1]
+    report core_bias
 }
 
 # Buffer: two inverters as columns, PMOS over NMOS
 proc draw_buffer {} {
-    global at size gate column column_low column_high
+    global at size gate column column_low column_high join
     set at {}
     set cell buffer
     set pitch 1.6
@@ -668,6 +729,8 @@ proc draw_buffer {} {
     lassign [pad p2] a0 b0 a1 b1
     paintbox m1 [expr {$column(mid) - 0.13}] $b0 $a1 $b1
     pin IN 1 metal1 [expr {$gate(p1) - 0.13}] [lindex [pad n1] 3] [expr {$gate(p1) + 0.13}] [lindex [pad p1] 1]
+    set join(buffer_IN) [list $gate(p1) [lindex [pad n1] 3] [lindex [pad p1] 1]]
+    set join(buffer_OUT) [list $column(OUT) $column_low(OUT) $column_high(OUT)]
     pin OUT 2 metal1 [expr {$column(OUT) - 0.13}] $column_low(OUT) [expr {$column(OUT) + 0.13}] $column_high(OUT)
 
     # Run the sources out to rails above and below the rows
@@ -681,39 +744,150 @@ proc draw_buffer {} {
     lassign [enclose -0.7] nx0 nx1 px0 px1
     rail VDD 3 $top $nx0 $nx1 {p1 p2}
     rail VSS 4 $bottom $px0 $px1 {n1 n2}
+    set join(buffer_rails) [list $top $nx0 $bottom $px0]
     report buffer
 }
 
 # Draw each cell with its ports in the schematic's order
 draw_sensor
-draw_mirror
+draw_bias
 draw_ring
 draw_buffer
 
-# Place the core: mirror and ring side by side, sensor beside the ring, buffer above the ring
-load moltro_core
-set x 0.0
-foreach cell {mirror ring sensor} {
+# Place a cell with its origin at (x, y) um
+proc place {cell x y} {
+    box values [u $x] [u $y] [u $x] [u $y]
+    getcell $cell child 0 0
+}
+proc bbox {cell} {
     load $cell
     select top cell
-    lassign [box values] x0 y0 x1 y1
-    load moltro_core
-    box values [u [expr {$x - $x0 / 200.0}]] [u [expr {-$y0 / 200.0}]] 0 0
-    box values [u [expr {$x - $x0 / 200.0}]] [u [expr {-$y0 / 200.0}]] [u [expr {$x - $x0 / 200.0}]] [u [expr {-$y0 / 200.0}]]
-    getcell $cell child 0 0
-    dict set origin $cell [list $x [expr {($y1 - $y0) / 200.0}]]
-    set x [expr {$x + ($x1 - $x0) / 200.0 + 1.0}]
+    return [lmap v [box values] {expr {$v / 200.0}}]
 }
-load buffer
-select top cell
-lassign [box values] x0 y0 x1 y1
+# Paint a strip of metal between two points on one line, w wide, reaching 0.05 um past a via's landing
+proc strip {layer x0 y0 x1 y1 w} {
+    set e [expr {$w / 2 + 0.05}]
+    set across [expr {$w / 2}]
+    if {$y0 == $y1} {
+        paintbox $layer [expr {min($x0, $x1) - $e}] [expr {$y0 - $across}] [expr {max($x0, $x1) + $e}] [expr {$y0 + $across}]
+    } else {
+        paintbox $layer [expr {$x0 - $across}] [expr {min($y0, $y1) - $e}] [expr {$x0 + $across}] [expr {max($y0, $y1) + $e}]
+    }
+}
+# Widen a gate strip between two pads into a tab beside it, dir -1 left or 1 right, and return the
+# tab's landing for a via
+proc tab {x low high dir} {
+    set x0 [expr {$x - $dir * 0.13}]
+    set x1 [expr {$x + $dir * 1.0}]
+    paintbox m1 $x0 $low $x1 $high
+    return [list [expr {round(($x + $dir * 0.7) * 100) / 100.0}] [expr {round(($low + $high) / 2 * 100) / 100.0}]]
+}
+proc via2 {x y} {paintbox via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]}
+proc via3 {x y} {paintbox via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]}
+
+# Place the core: the ring and its diode rows in the middle, the bias on its left with the supply
+# straps between them, the output buffer on its right at the ring's output
+lassign [bbox core_ring] rx0 ry0 rx1 ry1
+lassign [bbox core_bias] bx0 by0 bx1 by1
+lassign [bbox buffer] fx0 fy0 fx1 fy1
+lassign $join(VBP) vbp_x vbp_y
+lassign $join(bias_VBP) bias_vbp_x bias_vbp_y
+set gap 3.2
+set bias_dx [expr {$rx0 - $gap - $bx1}]
+set bias_dy [expr {$vbp_y - $bias_vbp_y}]
+lassign $join(OUT) out_x out_y
+lassign $join(buffer_IN) in_x in_low in_high
+set buffer_dx [expr {$rx1 + 1.2 - $fx0}]
+set buffer_dy [expr {$out_y - ($in_low + $in_high) / 2}]
 load moltro_core
-lassign [dict get $origin ring] rx rh
-box values [u [expr {$rx - $x0 / 200.0}]] [u [expr {$rh + 1.0 - $y0 / 200.0}]] [u [expr {$rx - $x0 / 200.0}]] [u [expr {$rh + 1.0 - $y0 / 200.0}]]
-getcell buffer child 0 0
-select top cell
-lassign [box values] x0 y0 x1 y1
-puts "layout: moltro_core [format %.2f [expr {($x1 - $x0) / 200.0}]] x [format %.2f [expr {($y1 - $y0) / 200.0}]] um"
+place core_ring 0 0
+place core_bias $bias_dx $bias_dy
+place buffer $buffer_dx $buffer_dy
+
+# Join VBP from the diode row's gates to the bias's landing on metal 2
+set x [expr {$bias_vbp_x + $bias_dx}]
+via1 $vbp_x $vbp_y
+strip m2 $x $vbp_y $vbp_x $vbp_y 0.3
+
+# Join the ring's output to the buffer's input on metal 2
+lassign [tab [expr {$in_x + $buffer_dx}] [expr {$in_low + $buffer_dy}] [expr {$in_high + $buffer_dy}] -1] x y
+via1 $x $y
+strip m2 $x $y $x $out_y 0.3
+strip m2 $out_x $out_y $x $out_y 0.3
+lassign $join(buffer_OUT) x low high
+pin CLK 2 metal1 [expr {$x + $buffer_dx - 0.13}] [expr {$low + $buffer_dy}] [expr {$x + $buffer_dx + 0.13}] [expr {$high + $buffer_dy}]
+
+# Join EN: up from the ring's pin to metal 3, down to metal 4 under the stage stacks, across to the bias
+lassign $join(EN) x low high
+lassign [tab $x $low $high 1] x y
+set en_y [expr {$ry0 + 7.0}]
+via1 $x $y
+strip m2 $x $y $x [expr {$y + 0.5}] 0.3
+via2 $x [expr {$y + 0.5}]
+strip m3 $x [expr {$y + 0.5}] $x $en_y 0.4
+via3 $x $en_y
+lassign $join(bias_EN) bx low high
+lassign [tab [expr {$bx + $bias_dx}] [expr {$low + $bias_dy}] [expr {$high + $bias_dy}] -1] bx by
+strip m4 $bx $en_y $x $en_y 0.4
+via3 $bx $en_y
+strip m3 $bx $en_y $bx [expr {$by - 0.5}] 0.4
+via2 $bx [expr {$by - 0.5}]
+strip m2 $bx [expr {$by - 0.5}] $bx $by 0.3
+via1 $bx $by
+pin EN 5 metal4 [expr {$bx + 1.0}] [expr {$en_y - 0.2}] [expr {$x - 1.0}] [expr {$en_y + 0.2}]
+
+# Tie the supplies: a metal 3 strap for each in the gap, each rail run on metal 2 to its strap
+set vss_x [expr {$rx0 - $gap + 1.0}]
+set vdd_x [expr {$rx0 - $gap + 2.2}]
+set tops {}
+foreach {net y x} $join(bias_rails) {
+    set y [expr {$y + $bias_dy}]
+    set x [expr {$x + $bias_dx}]
+    set to [expr {$net eq "VDD" ? $vdd_x : $vss_x}]
+    strip m2 $x $y $to $y 0.3
+    via2 $to $y
+    dict lappend ys $net $y
+}
+foreach net {VDD VSS} {
+    lassign $join(rail,$net) y x0 x1
+    set to [expr {$net eq "VDD" ? $vdd_x : $vss_x}]
+    strip m2 $x0 $y $to $y 0.3
+    via2 $to $y
+    dict lappend ys $net $y
+}
+foreach net {VDD VSS} index {3 4} {
+    set to [expr {$net eq "VDD" ? $vdd_x : $vss_x}]
+    set low [tcl::mathfunc::min {*}[dict get $ys $net]]
+    set high [tcl::mathfunc::max {*}[dict get $ys $net]]
+    paintbox m3 [expr {$to - 0.25}] [expr {$low - 0.25}] [expr {$to + 0.25}] [expr {$high + 0.25}]
+    pin $net $index metal3 [expr {$to - 0.25}] [expr {$low - 0.25}] [expr {$to + 0.25}] [expr {$high + 0.25}]
+}
+# Run the buffer's VSS to the ring's plate strap, and its VDD up a strap to the ring's VDD rail
+lassign $join(buffer_rails) top nx0 bottom px0
+lassign $join(plate) px plow phigh
+set y [expr {$bottom + $buffer_dy}]
+strip m2 [expr {$px0 + $buffer_dx}] $y $px $y 0.3
+via2 $px $y
+set y [expr {$top + $buffer_dy}]
+set x [expr {$fx0 + $buffer_dx - 0.6}]
+strip m2 [expr {$nx0 + $buffer_dx}] $y $x $y 0.3
+via2 $x $y
+lassign $join(rail,VDD) ry - rx
+strip m2 $rx $ry $x $ry 0.3
+via2 $x $ry
+paintbox m3 [expr {$x - 0.25}] [expr {min($y, $ry) - 0.25}] [expr {$x + 0.25}] [expr {max($y, $ry) + 0.25}]
+
+# Drive VCTRL at the V->I's gates
+lassign $join(VCTRL) a0 b0 a1 b1
+pin VCTRL 1 metal1 [expr {$a0 + $bias_dx}] [expr {$b0 + $bias_dy}] [expr {$a1 + $bias_dx}] [expr {$b1 + $bias_dy}]
+# Name the ring's stage-1 output as the schematic does, for the benches' initial condition
+lassign $join(n1out) x y
+box values [u [expr {$x - 0.1}]] [u [expr {$y - 0.1}]] [u [expr {$x + 0.1}]] [u [expr {$y + 0.1}]]
+label xring/n1out c metal1
+report moltro_core
+# Stop if the buffer's VSS rail misses the plate strap that it lands on
+set y [expr {$bottom + $buffer_dy}]
+if {$y < $plow + 0.3 || $y > $phigh - 0.3} {error "the buffer's VSS rail at $y misses the plate strap"}
 
 # Write every cell, and the core as GDS for the picture
 writeall force
