@@ -759,6 +759,7 @@ proc place {cell x y} {
     box values [u $x] [u $y] [u $x] [u $y]
     getcell $cell child 0 0
 }
+# Return a cell's box in um
 proc bbox {cell} {
     load $cell
     select top cell
@@ -782,6 +783,7 @@ proc tab {x low high dir} {
     paintbox m1 $x0 $low $x1 $high
     return [list [expr {round(($x + $dir * 0.7) * 100) / 100.0}] [expr {round(($low + $high) / 2 * 100) / 100.0}]]
 }
+# Paint a via2 or a via3 centred at (x, y)
 proc via2 {x y} {paintbox via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]}
 proc via3 {x y} {paintbox via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]}
 
