@@ -9,9 +9,13 @@ module moltro_cal (
     input  logic       force_codes,
     input  logic [5:0] icode_in,
     input  logic [2:0] scode_in,
+    input  logic       coarse_in,
     input  logic       ring_clk,
+    input  logic       probe_clk,
     output logic [5:0] icode,
     output logic [2:0] scode,
+    output logic       coarse,
+    output logic       probe_en,
     output logic       done,
     output logic       err
 );
@@ -20,7 +24,7 @@ module moltro_cal (
   localparam int unsigned StartCycles  = 20;   // 2 us
   localparam int unsigned ShortSettle  = 3;    // 0.3 us
   localparam int unsigned LongSettle   = 10;   // 1 us
-  localparam int unsigned SlopeSettle  = 10;   // 1 us
+  localparam int unsigned ProbeSettle  = 10;   // 1 us from PEN high
   localparam int unsigned ShortWindow  = 10;   // 1 us
   localparam int unsigned LongWindow   = 40;   // 4 us
   localparam int unsigned Watchdog     = 4;
@@ -29,11 +33,17 @@ module moltro_cal (
   localparam int unsigned ShortTarget  = 100;
   localparam int unsigned LongTarget   = 400;
   localparam int unsigned ForceCycles  = 256;
+  // No REFCLK edge within 256 ring cycles raises ERR. That is 16 REFCLK periods at 160 MHz,
+  // above the fastest ring at any code, so a running REFCLK never trips it; and 6.4 us at
+  // 40 MHz, below the slowest ring at the start codes, so a missing REFCLK shows well within
+  // the 50 us that DONE is given.
+  localparam int unsigned RefclkLost   = 256;
 
   // search
   localparam int unsigned WalkSteps    = 2;
   localparam logic [2:0]  DefaultScode = 3'd6;
   localparam logic [5:0]  MidCode      = 6'd32;
+  localparam logic [5:0]  CoarseCode   = 6'd48;
 
   `include "moltro_slope_table.svh"
 
@@ -51,11 +61,6 @@ module moltro_cal (
                                        .q({en_ref, force_ref}));
   wire run = en_ref && !force_ref;
 
-  // synchronise the acknowledge from the ring side
-  logic ack_ring;
-  logic ack;
-  moltro_sync2 ack_sync (.clk(refclk), .rst_n(ref_rst_n), .d(ack_ring), .q(ack));
-
   typedef enum logic [2:0] {
     Idle,
     Start,
@@ -67,16 +72,20 @@ module moltro_cal (
   } state_t;
 
   typedef enum logic [1:0] {
+    Probe,
+    CoarseCheck,
     Pass1,
-    Pass2,
     Near
   } phase_t;
 
   state_t      state;
   phase_t      phase;
   logic [5:0]  timer;
-  logic [5:0]  cal_icode;      // codes applied to the DAC and the slope string
+  logic [5:0]  cal_icode;      // codes applied to the DAC, the slope string and the range
   logic [2:0]  cal_scode;
+  logic        cal_coarse;
+  logic        probe_on;       // the probe runs for its window
+  logic [10:0] probe_count;    // the probe's count, kept for the benches
   logic [5:0]  sar_code;       // bits decided so far
   logic [2:0]  sar_bit;        // bit under trial
   logic        have_last;      // a long count of a neighbour is held
@@ -87,15 +96,23 @@ module moltro_cal (
   logic        req;
   logic        done_cal;
   logic        err_cal;
-  logic [10:0] count_ring;     // held by the ring side while ack is low
+
+  // Request a window of the probe's counter in the probe phase, else of the ring's.
+  wire         req_probe = req && phase == Probe;
+  wire         req_ring  = req && phase != Probe;
+  logic        ack_probe, ack_ring;
+  logic [10:0] count_probe, count_ring;
+  wire         ack = (phase == Probe) ? ack_probe : ack_ring;
 
   // Pick the settle gap before each window.
   // A long window waits 1 us, because a one-code step recharges the DAC tree's nodes from the
-  // string and the string takes about 0.3 us to recover. The slope's step also waits 1 us.
+  // string and the string takes about 0.3 us to recover (a 31 to 32 step kicks it by 5 LSB,
+  // decaying with 0.27 us). The probe starts 1 us before its window. The first SAR trial
+  // follows a 16-code step and perhaps the COARSE step, so it waits 1 us too.
   logic [5:0] gap;
   always_comb
-    if (phase == Near) gap = 6'(LongSettle);
-    else if (phase == Pass2 && sar_bit == 3'd5) gap = 6'(SlopeSettle);
+    if (phase == Near || phase == Probe) gap = 6'(LongSettle);
+    else if (phase == Pass1 && sar_bit == 3'd5) gap = 6'(LongSettle);
     else gap = 6'(ShortSettle);
 
   // Close the window: at the acknowledge's return, or by the watchdog with count 0.
@@ -108,7 +125,7 @@ module moltro_cal (
     case (state)
       // the last acknowledge never returned
       Settle:  timed_out = ack && timer == gap - 1'b1 + 6'(Watchdog);
-      // the ring side never answered the request
+      // the counter's side never answered the request
       Count:   timed_out = !ack && timer == 6'(Watchdog - 1);
       Return: begin
         window_end = !ack;
@@ -117,13 +134,14 @@ module moltro_cal (
       default: ;
     endcase
     window_end = window_end || timed_out;
-    counted    = timed_out ? '0 : count_ring;
+    if (timed_out) counted = '0;
+    else if (phase == Probe) counted = count_probe;
+    else counted = count_ring;
   end
 
   // A higher code runs faster, so a slow count keeps the bit; a dead ring counts slow.
   wire slow = counted < ((phase == Near) ? 11'(LongTarget) : 11'(ShortTarget));
   wire [5:0] sar_next = slow ? cal_icode : sar_code;
-  wire [2:0] table_scode = slope_code(sar_next);
 
   // distance of a long-window count from its target
   wire [10:0] miss = slow ? 11'(LongTarget) - counted : counted - 11'(LongTarget);
@@ -142,25 +160,29 @@ module moltro_cal (
 
   always_ff @(posedge refclk or negedge ref_rst_n)
     if (!ref_rst_n) begin
-      state      <= Idle;
-      phase      <= Pass1;
-      timer      <= '0;
-      cal_icode  <= MidCode;
-      cal_scode  <= DefaultScode;
-      sar_code   <= '0;
-      sar_bit    <= 3'd5;
-      have_last  <= 1'b0;
-      last_code  <= '0;
-      last_slow  <= 1'b0;
-      last_miss  <= '0;
-      walk_left  <= '0;
-      req        <= 1'b0;
-      done_cal   <= 1'b0;
-      err_cal    <= 1'b0;
+      state       <= Idle;
+      phase       <= Probe;
+      timer       <= '0;
+      cal_icode   <= MidCode;
+      cal_scode   <= DefaultScode;
+      cal_coarse  <= 1'b0;
+      probe_on    <= 1'b0;
+      probe_count <= '0;
+      sar_code    <= '0;
+      sar_bit     <= 3'd5;
+      have_last   <= 1'b0;
+      last_code   <= '0;
+      last_slow   <= 1'b0;
+      last_miss   <= '0;
+      walk_left   <= '0;
+      req         <= 1'b0;
+      done_cal    <= 1'b0;
+      err_cal     <= 1'b0;
     end else if (!run) begin
       // Hold the applied codes; a new calibration starts when EN returns or FORCE falls.
       state    <= Idle;
       req      <= 1'b0;
+      probe_on <= 1'b0;
       done_cal <= 1'b0;
       err_cal  <= 1'b0;
     end else if (window_end) begin
@@ -170,20 +192,31 @@ module moltro_cal (
       state <= Settle;
       if (timed_out) err_cal <= 1'b1;
       case (phase)
-        Pass1, Pass2: begin
+        // Stop the probe, take the slope code from its count, and try code 48 at COARSE 0.
+        Probe: begin
+          probe_on    <= 1'b0;
+          probe_count <= counted;
+          cal_scode   <= slope_code(counted);
+          cal_icode   <= CoarseCode;
+          phase       <= CoarseCheck;
+        end
+
+        // A slow code 48 needs the upper range; then start the SAR.
+        CoarseCheck: begin
+          if (slow) cal_coarse <= 1'b1;
+          phase     <= Pass1;
+          sar_code  <= '0;
+          sar_bit   <= 3'd5;
+          cal_icode <= MidCode;
+        end
+
+        Pass1: begin
           sar_code <= sar_next;
           if (sar_bit != 3'd0) begin
             sar_bit   <= sar_bit - 1'b1;
             cal_icode <= sar_next | (6'd1 << (sar_bit - 1'b1));
-          end else if (phase == Pass1 && table_scode != cal_scode) begin
-            // pass 2 at the table's SCODE
-            phase     <= Pass2;
-            cal_scode <= table_scode;
-            sar_code  <= '0;
-            sar_bit   <= 3'd5;
-            cal_icode <= MidCode;
           end else begin
-            // Count the SAR's code over a long window; pass 1 stands in when SCODE is unchanged.
+            // count the SAR's code over a long window
             phase     <= Near;
             have_last <= 1'b0;
             walk_left <= 2'(WalkSteps);
@@ -218,24 +251,27 @@ module moltro_cal (
       case (state)
         // Apply the start codes, then wait for the analog start-up.
         Idle: begin
-          timer     <= '0;
-          phase     <= Pass1;
-          sar_code  <= '0;
-          sar_bit   <= 3'd5;
-          cal_icode <= MidCode;
-          cal_scode <= DefaultScode;
-          state     <= Start;
+          timer      <= '0;
+          phase      <= Probe;
+          sar_code   <= '0;
+          sar_bit    <= 3'd5;
+          cal_icode  <= MidCode;
+          cal_scode  <= DefaultScode;
+          cal_coarse <= 1'b0;
+          state      <= Start;
         end
 
+        // Wait for the analog start-up, then start the probe.
         Start: begin
           timer <= timer + 1'b1;
           if (timer == 6'(StartCycles - 1)) begin
-            timer <= '0;
-            state <= Settle;
+            timer    <= '0;
+            probe_on <= 1'b1;
+            state    <= Settle;
           end
         end
 
-        // Let the chain settle, and start only after the last handshake closed.
+        // Let the chain or the probe settle, and start only after the last handshake closed.
         Settle: begin
           timer <= timer + 1'b1;
           if (timer >= gap - 1'b1 && !ack) begin
@@ -248,14 +284,14 @@ module moltro_cal (
         // hold the window request for the window length
         Count: begin
           timer <= timer + 1'b1;
-          if (timer == ((phase == Near) ? 6'(LongWindow - 1) : 6'(ShortWindow - 1))) begin
+          if (timer == ((phase == Near || phase == Probe) ? 6'(LongWindow - 1) : 6'(ShortWindow - 1))) begin
             timer <= '0;
             req   <= 1'b0;
             state <= Return;
           end
         end
 
-        // wait for the ring side to drop its acknowledge
+        // wait for the counter's side to drop its acknowledge
         Return: timer <= timer + 1'b1;
 
         // Raise DONE once the final code has settled, unless ERR is set.
@@ -276,30 +312,38 @@ module moltro_cal (
     end
 
   // ------------------------------------------------------------------
-  // Ring domain
+  // Ring and probe domains
   // ------------------------------------------------------------------
 
-  // release reset in step with the ring
-  logic ring_rst_n;
+  // release reset in step with each counted clock
+  logic ring_rst_n, probe_rst_n;
   moltro_sync2 ring_reset_sync (.clk(ring_clk), .rst_n(rst_n), .d(1'b1), .q(ring_rst_n));
+  moltro_sync2 probe_reset_sync (.clk(probe_clk), .rst_n(rst_n), .d(1'b1), .q(probe_rst_n));
 
-  // synchronise the window request and the forced mode
-  logic req_ring, forced_ring;
-  moltro_sync2 #(.Width(2)) request_sync (.clk(ring_clk), .rst_n(ring_rst_n),
-                                          .d({req, en && force_codes}), .q({req_ring, forced_ring}));
+  // count ring edges and probe edges
+  moltro_counter ring_counter (
+      .refclk   (refclk),
+      .ref_rst_n(ref_rst_n),
+      .req      (req_ring),
+      .ack      (ack_ring),
+      .clk      (ring_clk),
+      .clk_rst_n(ring_rst_n),
+      .count    (count_ring)
+  );
 
-  // Count ring edges while the request is high; the acknowledge follows the request.
-  logic [10:0] edges;
-  always_ff @(posedge ring_clk or negedge ring_rst_n)
-    if (!ring_rst_n) begin
-      edges    <= '0;
-      ack_ring <= 1'b0;
-    end else begin
-      ack_ring <= req_ring;
-      if (req_ring && !ack_ring) edges <= 11'd1;
-      else if (req_ring && edges != 11'h7ff) edges <= edges + 1'b1;
-    end
-  assign count_ring = edges;
+  moltro_counter probe_counter (
+      .refclk   (refclk),
+      .ref_rst_n(ref_rst_n),
+      .req      (req_probe),
+      .ack      (ack_probe),
+      .clk      (probe_clk),
+      .clk_rst_n(probe_rst_n),
+      .count    (count_probe)
+  );
+
+  // synchronise the forced mode
+  logic forced_ring;
+  moltro_sync2 force_sync (.clk(ring_clk), .rst_n(ring_rst_n), .d(en && force_codes), .q(forced_ring));
 
   // time DONE in forced mode on the ring
   logic [8:0] force_timer;
@@ -316,14 +360,69 @@ module moltro_cal (
       if (force_timer == 9'(ForceCycles - 1)) done_force <= 1'b1;
     end
 
+  // Watch REFCLK from the ring: its own reset waits for REFCLK, so only the ring can tell.
+  logic       refclk_ring, refclk_last, refclk_lost;
+  logic [7:0] lost_timer;
+  moltro_sync2 refclk_sync (.clk(ring_clk), .rst_n(ring_rst_n), .d(refclk), .q(refclk_ring));
+  always_ff @(posedge ring_clk or negedge ring_rst_n)
+    if (!ring_rst_n) begin
+      refclk_last <= 1'b0;
+      lost_timer  <= '0;
+      refclk_lost <= 1'b0;
+    end else begin
+      refclk_last <= refclk_ring;
+      if (refclk_ring != refclk_last) begin
+        lost_timer  <= '0;
+        refclk_lost <= 1'b0;
+      end else if (!refclk_lost) begin
+        lost_timer <= lost_timer + 1'b1;
+        if (lost_timer == 8'(RefclkLost - 1)) refclk_lost <= 1'b1;
+      end
+    end
+
   // ------------------------------------------------------------------
   // Outputs
   // ------------------------------------------------------------------
 
-  assign icode = force_codes ? icode_in : cal_icode;
-  assign scode = force_codes ? scode_in : cal_scode;
-  assign done  = en && (force_codes ? done_force : done_cal);
-  assign err   = en && !force_codes && err_cal;
+  assign icode    = force_codes ? icode_in : cal_icode;
+  assign scode    = force_codes ? scode_in : cal_scode;
+  assign coarse   = force_codes ? coarse_in : cal_coarse;
+  assign probe_en = en && !force_codes && probe_on;
+  assign done     = en && (force_codes ? done_force : done_cal);
+  assign err      = en && !force_codes && (err_cal || refclk_lost);
+
+endmodule
+
+// Edge counter of one clock, with its four-phase handshake to REFCLK
+// The count starts at the first edge after the request arrives, and the counter's side holds
+// it from the request's fall, so the REFCLK side reads it once the acknowledge has fallen.
+module moltro_counter (
+    input  logic        refclk,
+    input  logic        ref_rst_n,
+    input  logic        req,         // REFCLK side
+    output logic        ack,         // REFCLK side
+    input  logic        clk,
+    input  logic        clk_rst_n,
+    output logic [10:0] count
+);
+
+  // synchronise the request into the counted clock
+  logic req_clk, ack_clk;
+  moltro_sync2 request_sync (.clk(clk), .rst_n(clk_rst_n), .d(req), .q(req_clk));
+
+  // synchronise the acknowledge back to REFCLK
+  moltro_sync2 ack_sync (.clk(refclk), .rst_n(ref_rst_n), .d(ack_clk), .q(ack));
+
+  // Count edges while the request is high; the acknowledge follows the request.
+  always_ff @(posedge clk or negedge clk_rst_n)
+    if (!clk_rst_n) begin
+      count   <= '0;
+      ack_clk <= 1'b0;
+    end else begin
+      ack_clk <= req_clk;
+      if (req_clk && !ack_clk) count <= 11'd1;
+      else if (req_clk && count != 11'h7ff) count <= count + 1'b1;
+    end
 
 endmodule
 

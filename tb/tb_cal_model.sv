@@ -3,9 +3,9 @@
 `timescale 1ns / 1ps
 
 // Prints for the model bench, one item a line:
-//   trace TIME_US ICODE SCODE DONE    at reset release and at each change of the outputs
-//   done_after_us TIME_US             or: done_not_risen LIMIT_US
-//   final ICODE SCODE DONE ERR
+//   trace TIME_US ICODE SCODE COARSE DONE   at reset release and at each change of the outputs
+//   done_after_us TIME_US                   or: done_not_risen LIMIT_US
+//   final ICODE SCODE COARSE DONE ERR PROBE_COUNT
 module tb_cal_model;
 
   logic       refclk = 1'b0;
@@ -14,9 +14,13 @@ module tb_cal_model;
   logic       force_codes = 1'b0;
   logic [5:0] icode_in = 6'd0;
   logic [2:0] scode_in = 3'd0;
+  logic       coarse_in = 1'b0;
   wire        ring_clk;
+  wire        probe_clk;
   wire  [5:0] icode;
   wire  [2:0] scode;
+  wire        coarse;
+  wire        probe_en;
   wire        done;
   wire        err;
 
@@ -31,9 +35,13 @@ module tb_cal_model;
       .force_codes(force_codes),
       .icode_in(icode_in),
       .scode_in(scode_in),
+      .coarse_in(coarse_in),
       .ring_clk(ring_clk),
+      .probe_clk(probe_clk),
       .icode(icode),
       .scode(scode),
+      .coarse(coarse),
+      .probe_en(probe_en),
       .done(done),
       .err(err)
   );
@@ -43,16 +51,19 @@ module tb_cal_model;
       .stop(1'b0),
       .icode(icode),
       .scode(scode),
-      .ring_clk(ring_clk)
+      .coarse(coarse),
+      .probe_en(probe_en),
+      .ring_clk(ring_clk),
+      .probe_clk(probe_clk)
   );
 
   // REFCLK at 10 MHz
   always #50 refclk = ~refclk;
 
   // trace the outputs after reset release
-  always @(icode or scode or done)
+  always @(icode or scode or coarse or done)
     if (released)
-      $display("trace %0.4f %0d %0d %0d", ($realtime - release_at) / 1000.0, icode, scode, done);
+      $display("trace %0.4f %0d %0d %0d %0d", ($realtime - release_at) / 1000.0, icode, scode, coarse, done);
 
   initial begin
     void'($value$plusargs("limit_us=%f", limit_us));
@@ -62,7 +73,7 @@ module tb_cal_model;
     rst_n = 1'b1;
     release_at = $realtime;
     released = 1'b1;
-    $display("trace %0.4f %0d %0d %0d", 0.0, icode, scode, done);
+    $display("trace %0.4f %0d %0d %0d %0d", 0.0, icode, scode, coarse, done);
 
     // wait for DONE or the limit
     fork : wait_done
@@ -80,7 +91,7 @@ module tb_cal_model;
 
     // Hold a little longer so that a late code change would still show.
     #2000;
-    $display("final %0d %0d %0d %0d", icode, scode, done, err);
+    $display("final %0d %0d %0d %0d %0d %0d", icode, scode, coarse, done, err, dut.probe_count);
     $finish;
   end
 

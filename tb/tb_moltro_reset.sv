@@ -16,10 +16,14 @@ module moltro_reset_case #(
   logic       force_codes = 1'b0;
   logic [5:0] icode_in = 6'd9;
   logic [2:0] scode_in = 3'd4;
+  logic       coarse_in = 1'b1;
   logic       watch = 1'b0;
   wire        ring_clk;
+  wire        probe_clk;
   wire  [5:0] icode;
   wire  [2:0] scode;
+  wire        coarse;
+  wire        probe_en;
   wire        done;
   wire        err;
 
@@ -30,9 +34,13 @@ module moltro_reset_case #(
       .force_codes(force_codes),
       .icode_in(icode_in),
       .scode_in(scode_in),
+      .coarse_in(coarse_in),
       .ring_clk(ring_clk),
+      .probe_clk(probe_clk),
       .icode(icode),
       .scode(scode),
+      .coarse(coarse),
+      .probe_en(probe_en),
       .done(done),
       .err(err)
   );
@@ -42,7 +50,10 @@ module moltro_reset_case #(
       .stop(!RingOn),
       .icode(icode),
       .scode(scode),
-      .ring_clk(ring_clk)
+      .coarse(coarse),
+      .probe_en(probe_en),
+      .ring_clk(ring_clk),
+      .probe_clk(probe_clk)
   );
 
   // REFCLK at 10 MHz when present
@@ -50,12 +61,13 @@ module moltro_reset_case #(
 
   // Test each output alone, 1 ps after a change, past the time step's zero-delay updates.
   initial unknown_outputs = 0;
-  always @(icode, scode, done, err, watch) begin
+  always @(icode, scode, coarse, probe_en, done, err, watch) begin
     #0.001;
-    if (watch && ($isunknown(icode) || $isunknown(scode) || $isunknown(done) || $isunknown(err))) begin
+    if (watch && ($isunknown(icode) || $isunknown(scode) || $isunknown(coarse) || $isunknown(probe_en)
+                  || $isunknown(done) || $isunknown(err))) begin
       unknown_outputs = unknown_outputs + 1;
-      $display("  FAIL: REFCLK %s, ring %s: unknown output at %0.3f us: icode %b, scode %b, done %b, err %b",
-               RefclkOn ? "on" : "off", RingOn ? "on" : "off", $realtime / 1000.0, icode, scode, done, err);
+      $display("  FAIL: REFCLK %s, ring %s: unknown output at %0.3f us: icode %b, scode %b, coarse %b, probe_en %b, done %b, err %b",
+               RefclkOn ? "on" : "off", RingOn ? "on" : "off", $realtime / 1000.0, icode, scode, coarse, probe_en, done, err);
     end
   end
 
