@@ -22,6 +22,11 @@ import moltro_model as mm  # noqa: E402
 ROOT = Path(__file__).resolve().parents[1]
 CAL_TEMPS = (-40, 27, 125)
 CURVE_TEMPS = tuple(range(-40, 126, 5))
+# Probe: a transient from PEN's rise, its PCLK counted over the logic's 4 us window
+PROBE_RUN = 400e-9
+PROBE_START = 100e-9
+PROBE_CYCLES = 12
+PROBE_WINDOW = 4e-6
 # Start, stop and step of the sensor's sweep at the default SCODE, and of the other SCODEs' sweeps
 SENSOR_TEMPS = (-40, 125, 27.5)
 SLOPE_TEMPS = (-40, 125, 55)
@@ -36,6 +41,8 @@ PUSH_STEP = 0.05
 # The step response takes the chain's settling from the 63 % point of a one-code step
 STEP_AT = 1.5e-6
 STEP_STOP = 4.0e-6
+# The DAC's kick after the step, read from its excess over the final level at these delays
+KICK_AT = (0.3e-6, 0.6e-6)
 # Whole-circuit runs: count 30 whole cycles after 10 ns, sized from the model's frequency
 AGREE_START = 10e-9
 AGREE_PERIODS = 31
@@ -184,6 +191,7 @@ def code_drivers():
     for bit in range(3):
         lines.append(f"bs{bit} s{bit}_src 0 v = {{vdd}}*(floor(v(slope)/{2 ** bit}+0.01) - 2*floor(v(slope)/{2 ** (bit + 1)}+0.01))")
         lines.append(f"rs{bit} s{bit}_src scode{bit} 1k")
+    lines += ["vcoarse coarse_src 0 0", "rcoarse coarse_src coarse 1k"]
     return lines
 
 
@@ -194,7 +202,7 @@ def analog_front():
         "cw_vs vs 0 10f",
         "xdac vref 0 icode0 icode1 icode2 icode3 icode4 icode5 vdac vdd 0 dac",
         "cw_vdac vdac 0 8f",
-        "xchain vs vcm vdac scode0 scode1 scode2 vctrl vdd 0 en chain",
+        "xchain vs vcm vdac scode0 scode1 scode2 coarse vctrl vdd 0 en chain",
         "cw_vctrl vctrl 0 15f",
     ]
 
@@ -260,6 +268,11 @@ def run_chain():
         lines += [f"alter vscode dc = {scode}", f"dc temp {start} {stop} {step}",
                   f"wrdata chain_s{scode}.txt v(vs) v(vcm) v(vdac) v(vctrl)", "destroy $curplot"]
         outputs.append(f"chain_s{scode}.txt")
+    # the range's step: COARSE 1 at the default SCODE
+    start, stop, step = SENSOR_TEMPS
+    lines += [f"alter vscode dc = {mm.DEFAULT_SCODE}", f"alter vcoarse dc = {VDD}", f"dc temp {start} {stop} {step}",
+              "wrdata chain_c1.txt v(vs) v(vcm) v(vdac) v(vctrl)", "destroy $curplot", "alter vcoarse dc = 0"]
+    outputs.append("chain_c1.txt")
     lines += [f"alter vscode dc = {mm.DEFAULT_SCODE}", "option temp = 27", f"dc vcode 0 {mm.CODES - 1} {mm.CODES - 1}",
               "wrdata chain_gain.txt v(vs) v(vcm) v(vdac) v(vctrl)"]
     outputs.append("chain_gain.txt")
@@ -273,13 +286,16 @@ def run_chain():
         found = results[scode]["scale"]
         if len(found) != len(expected) or np.max(np.abs(found - expected)) > 1e-6:
             raise BenchError(f"chain_s{scode}.txt: the sweep does not hold the temperatures {list(expected)}")
+    upper = read_columns(WORK / "chain_c1.txt", names)
+    if len(upper["scale"]) != len(results[mm.DEFAULT_SCODE]["scale"]):
+        raise BenchError("chain_c1.txt: the sweep does not hold the default SCODE's temperatures")
     ends = read_columns(WORK / "chain_gain.txt", names)
     if len(ends["scale"]) != 2:
         raise BenchError("chain_gain.txt: expected ICODE 0 and 63")
-    return results, ends
+    return results, upper, ends
 
 
-def build_blocks(dac, sweeps, ends):
+def build_blocks(dac, sweeps, upper, ends):
     """Fit the sensor and chain, and check the chain's equation against every chain run."""
     default = sweeps[mm.DEFAULT_SCODE]
     sensor = mm.fit_sensor(default["scale"], default["vs"])
@@ -291,7 +307,9 @@ def build_blocks(dac, sweeps, ends):
         slope, offset = mm.fit_slope(sweep["vs"], sweep["vdac"], sweep["vctrl"], vcm, gain)
         slopes.append(slope)
         offsets.append(offset)
-    chain = mm.Chain(vcm, gain, slopes, offsets)
+    # the COARSE step at each temperature of the default SCODE's sweep
+    coarse_volts = [float(v) for v in upper["vctrl"] - default["vctrl"]]
+    chain = mm.Chain(vcm, gain, slopes, offsets, [float(t) for t in default["scale"]], coarse_volts)
 
     # Compare the model's VCTRL, from the DAC and sensor models, with every chain run
     worst = 0.0
@@ -299,6 +317,9 @@ def build_blocks(dac, sweeps, ends):
         for temp, vctrl in zip(sweep["scale"], sweep["vctrl"]):
             model = mm.chain(chain, mm.dac(dac, mm.MID_ICODE, temp), mm.sensor(sensor, temp), scode)
             worst = max(worst, abs(model - vctrl))
+    for temp, vctrl in zip(upper["scale"], upper["vctrl"]):
+        model = mm.chain(chain, mm.dac(dac, mm.MID_ICODE, temp), mm.sensor(sensor, temp), mm.DEFAULT_SCODE, 1, temp)
+        worst = max(worst, abs(model - vctrl))
     for icode, vctrl in zip((0, mm.CODES - 1), ends["vctrl"]):
         model = mm.chain(chain, mm.dac(dac, icode, 27), mm.sensor(sensor, 27), mm.DEFAULT_SCODE)
         worst = max(worst, abs(model - vctrl))
@@ -307,6 +328,10 @@ def build_blocks(dac, sweeps, ends):
     steps = np.diff(room)
     say(f"sensor VS0 {1e3 * sensor.vs0:.2f} mV, a1 {1e3 * sensor.a1:.4f} mV/K, a2 {1e6 * sensor.a2:.3f} uV/K2")
     say(f"chain k by SCODE {', '.join(f'{k:.4f}' for k in slopes)}; DAC path gain {gain:.5f}")
+    coarse_room = mm.coarse_step(chain, 27)
+    lsb = (room[-1] - room[0]) / (mm.CODES - 1)
+    say(f"COARSE step {1e3 * coarse_room:.2f} mV at 27 C, {coarse_room / (gain * lsb):.2f} codes; "
+        f"{1e3 * min(coarse_volts):.2f} to {1e3 * max(coarse_volts):.2f} mV over temperature")
     figure("sensor_vs0_mv", 1e3 * sensor.vs0)
     figure("sensor_a1_mv_per_k", 1e3 * sensor.a1)
     figure("sensor_a2_uv_per_k2", 1e6 * sensor.a2)
@@ -318,6 +343,9 @@ def build_blocks(dac, sweeps, ends):
     for scode in range(mm.SLOPE_CODES):
         figure(f"chain_k_s{scode}", slopes[scode])
     figure("chain_offset_mv", 1e3 * worst_of(offsets))
+    figure("chain_coarse_mv", 1e3 * coarse_room)
+    figure("chain_coarse_codes", coarse_room / (gain * lsb))
+    figure("chain_coarse_span_mv", 1e3 * (max(coarse_volts) - min(coarse_volts)))
     figure("chain_model_resid_mv", 1e3 * worst)
     return sensor, chain
 
@@ -387,6 +415,36 @@ def run_core(volts):
 
 
 # ----------------------------------------------------------------------------------------------
+# Probe
+# ----------------------------------------------------------------------------------------------
+
+def run_probe():
+    """The index ring at each calibration temperature: PCLK's frequency from PEN's rise."""
+    lines = head("index ring (probe) over temperature", conditions=False) + [
+        "vvdd vdd 0 {vdd}",
+        "* PEN rises through 1 kohm after the operating point, which holds the ring stopped",
+        "vpen pen_src 0 pwl 0 0 2n 0 2.1n {vdd}",
+        "rpen pen_src pen 1k",
+        "xprobe pen pclk vdd 0 probe",
+        "* Load PCLK like the logic's input: a kit flop's clock pin, on its own supply, and 5 fF.",
+        "vvddl vddl 0 {vdd}",
+        "xload pclk d 0 0 vddl vddl q d sky130_fd_sc_hd__dfxbp_1",
+        "cpclk pclk 0 5f",
+        ".control",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "save pclk",
+    ]
+    outputs = []
+    for temp in CAL_TEMPS:
+        lines += [f"option temp = {temp}", f"tran 20p {PROBE_RUN}", f"wrdata probe_{label(temp)}.txt v(pclk)",
+                  "destroy $curplot"]
+        outputs.append(f"probe_{label(temp)}.txt")
+    run_deck("probe", lines, outputs)
+    return {temp: clock_frequency(WORK / f"probe_{label(temp)}.txt", PROBE_START, PROBE_CYCLES) for temp in CAL_TEMPS}
+
+
+# ----------------------------------------------------------------------------------------------
 # Step response
 # ----------------------------------------------------------------------------------------------
 
@@ -416,7 +474,23 @@ def run_step():
         times, values = measure.read_waveform(WORK / "step.txt")
     except measure.MeasureError as error:
         raise BenchError(str(error)) from error
-    return step_tau(times, values, STEP_AT)
+    tau, step = step_tau(times, values, STEP_AT)
+    kick, kick_tau = step_kick(times, values, STEP_AT, step)
+    return tau, step, kick, kick_tau
+
+
+def step_kick(times, values, step_at, step, delays=KICK_AT, tail=0.2e-6):
+    """The DAC's kick after a one-code step, in steps, and its time constant.
+
+    The excess over the final level at two delays past the step gives an exponential; its
+    value at the step is the kick. An excess that does not decay gives no time constant.
+    """
+    final = float(np.mean([v for t, v in zip(times, values) if t >= times[-1] - tail]))
+    first, second = (float(np.interp(step_at + delay, times, values)) - final for delay in delays)
+    if first * second <= 0 or abs(second) >= abs(first):
+        raise BenchError(f"VCTRL's excess after the step, {1e3 * first:.3f} then {1e3 * second:.3f} mV, does not decay")
+    tau = (delays[1] - delays[0]) / math.log(first / second)
+    return first * math.exp(delays[0] / tau) / step, tau
 
 
 def step_tau(times, values, step_at, tail=0.2e-6):
@@ -445,9 +519,9 @@ def write_table(model, temp, path):
         f"# moltro ring table: the model at {CORNER}, {temp} C, {VDD} V",
         "# Generated by model/model_bench.py from its block runs (signoff sim signoff/moltro.toml model "
         f"--corner {CORNER}), {NETLIST_KIND}",
-        "# scode icode f_hz",
+        "# coarse scode icode f_hz",
     ]
-    lines += [f"{scode} {icode} {frequency:.6e}" for (scode, icode), frequency in sorted(table.items())]
+    lines += [f"{coarse} {scode} {icode} {frequency:.6e}" for (coarse, scode, icode), frequency in sorted(table.items())]
     Path(path).write_text("\n".join(lines) + "\n")
     return table
 
@@ -466,11 +540,14 @@ def compile_logic():
     return binary
 
 
-def run_logic(binary, table_path, tau_ns, temp, name=None):
+def run_logic(binary, table_path, tau_ns, temp, name=None, probe_hz=70e6, kick=(5.0, 270.0)):
+    """The logic in Icarus on a ring table, with the probe at probe_hz and the DAC's kick (LSB, ns)."""
     log = WORK / f"cal_{name or label(temp)}.log"
     try:
         done = subprocess.run(["vvp", "-n", str(binary), f"+ring_table={table_path}", f"+ring_tau_ns={tau_ns:.3f}",
-                               f"+limit_us={LIMIT_US}"], cwd=WORK, capture_output=True, text=True, timeout=900)
+                               f"+ring_kick_lsb={kick[0]:.4f}", f"+ring_kick_tau_ns={kick[1]:.3f}",
+                               f"+probe_hz={probe_hz:.6e}", f"+limit_us={LIMIT_US}"],
+                              cwd=WORK, capture_output=True, text=True, timeout=900)
     except FileNotFoundError as error:
         raise BenchError("vvp is not on PATH") from error
     except subprocess.TimeoutExpired as error:
@@ -489,13 +566,13 @@ def parse_logic(text, where):
         if not words or words[0] not in ("trace", "done_after_us", "done_not_risen", "final"):
             continue
         try:
-            if words[0] == "trace" and len(words) == 5:
-                trace.append((float(words[1]), int(words[2]), int(words[3]), int(words[4])))
+            if words[0] == "trace" and len(words) == 6:
+                trace.append((float(words[1]), int(words[2]), int(words[3]), int(words[4]), int(words[5])))
             elif words[0] == "done_after_us" and len(words) == 2 and done_us is None:
                 done_us = float(words[1])
             elif words[0] == "done_not_risen" and len(words) == 2 and done_us is None:
                 done_us = -1.0
-            elif words[0] == "final" and len(words) == 5 and final is None:
+            elif words[0] == "final" and len(words) == 7 and final is None:
                 final = tuple(int(word) for word in words[1:])
             else:
                 raise ValueError
@@ -503,10 +580,12 @@ def parse_logic(text, where):
             raise BenchError(f"{where}: unreadable line '{line.strip()[:60]}'") from error
     if done_us is None or final is None or not trace:
         raise BenchError(f"{where}: no trace, DONE time or final line in the log")
-    icode, scode, done, err = final
-    if not (0 <= icode < mm.CODES and 0 <= scode < mm.SLOPE_CODES and done in (0, 1) and err in (0, 1)):
+    icode, scode, coarse, done, err, probe_count = final
+    if not (0 <= icode < mm.CODES and 0 <= scode < mm.SLOPE_CODES and coarse in (0, 1) and done in (0, 1)
+            and err in (0, 1) and 0 <= probe_count < 2048):
         raise BenchError(f"{where}: final codes out of range: {final}")
-    return {"trace": trace, "done_us": done_us, "icode": icode, "scode": scode, "done": done, "err": err}
+    return {"trace": trace, "done_us": done_us, "icode": icode, "scode": scode, "coarse": coarse, "done": done,
+            "err": err, "probe_count": probe_count}
 
 
 # ----------------------------------------------------------------------------------------------
@@ -516,7 +595,7 @@ def parse_logic(text, where):
 def run_agreement(points):
     """The whole circuit at each temperature's calibrated codes; f by interpolated crossings."""
     lines = head("whole circuit at the calibrated codes") + [
-        "xdut vdd 0 vref vcm en icode0 icode1 icode2 icode3 icode4 icode5 scode0 scode1 scode2 clk moltro",
+        "xdut vdd 0 vref vcm en icode0 icode1 icode2 icode3 icode4 icode5 scode0 scode1 scode2 coarse pen clk pclk moltro",
         "* Start the ring from one stage held low: the operating point alone leaves it metastable.",
         ".ic v(xdut.xcore.xring.n1out)=0",
         ".control",
@@ -525,14 +604,15 @@ def run_agreement(points):
         "save clk xdut.xcore.xring.n1out",
     ]
     outputs = []
-    for temp, (icode, scode, f_model) in points.items():
+    for temp, (icode, scode, coarse, f_model) in points.items():
         stop = AGREE_START + AGREE_PERIODS / (0.97 * f_model)
-        lines += [f"alterparam icode = {icode}", f"alterparam scode = {scode}", "reset", f"option temp = {temp}",
+        lines += [f"alterparam icode = {icode}", f"alterparam scode = {scode}", f"alterparam coarse = {coarse}",
+                  "alterparam pen = 0", "reset", f"option temp = {temp}",
                   f"tran 100p {stop:.4g}", f"wrdata agree_{label(temp)}.txt v(clk)",
                   f"wrdata agree_stage_{label(temp)}.txt v(xdut.xcore.xring.n1out)", "destroy $curplot"]
         outputs += [f"agree_{label(temp)}.txt", f"agree_stage_{label(temp)}.txt"]
-    say("whole circuit at " + ", ".join(f"{temp} C (ICODE {icode}, SCODE {scode})"
-                                         for temp, (icode, scode, _) in points.items()))
+    say("whole circuit at " + ", ".join(f"{temp} C (ICODE {icode}, SCODE {scode}, COARSE {coarse})"
+                                         for temp, (icode, scode, coarse, _) in points.items()))
     run_deck("agree", lines, outputs)
     return {temp: clock_frequency(WORK / f"agree_{label(temp)}.txt", AGREE_START, measure.MIN_CYCLES)
             for temp in points}
@@ -561,7 +641,7 @@ def edge_slope(path, vdd, start=AGREE_START):
 # Noise
 # ----------------------------------------------------------------------------------------------
 
-def run_bias_noise(icode, scode):
+def run_bias_noise(icode, scode, coarse):
     """Noise at VCTRL, VBP and VBN with the sensor, DAC, chain and mirror, the ring held still."""
     lines = head("noise at VCTRL and at the mirror's outputs") + analog_front() + [
         "xmirror vctrl vbp vbn vdd 0 en mirror",
@@ -583,6 +663,7 @@ def run_bias_noise(icode, scode):
         "set wr_vecnames",
         f"alterparam icode = {icode}",
         f"alterparam scode = {scode}",
+        f"alterparam coarse = {coarse}",
         "reset",
         "op",
         "let bias_vctrl = v(vctrl)",
@@ -714,9 +795,9 @@ def run_ring_noise(vbp, vbn):
 
 def jitter(model, points, corner_temp, slope):
     """Period jitter estimate at the corner's calibrated codes: control path plus the stages' own."""
-    icode, scode, _ = points[corner_temp]
-    f_model = model.frequency(scode, icode, corner_temp)
-    spectra, poly, bias = run_bias_noise(icode, scode)
+    icode, scode, coarse, _ = points[corner_temp]
+    f_model = model.frequency(scode, icode, corner_temp, coarse=coarse)
+    spectra, poly, bias = run_bias_noise(icode, scode, coarse)
 
     # Check that res_high_po makes noise: density over 4kTR at the divider's share
     resistance = 1 / bias["poly_current"] - POLY_FEED_OHMS
@@ -788,9 +869,9 @@ def bench():
     # Blocks
     say(f"DAC at {mm.CODES} codes by {len(CAL_TEMPS)} temperatures")
     dac = run_dac()
-    say(f"sensor and chain over temperature at {mm.SLOPE_CODES} SCODE")
-    sweeps, ends = run_chain()
-    sensor, chain = build_blocks(dac, sweeps, ends)
+    say(f"sensor and chain over temperature at {mm.SLOPE_CODES} SCODE and at COARSE 1")
+    sweeps, upper, ends = run_chain()
+    sensor, chain = build_blocks(dac, sweeps, upper, ends)
     volts = grid_volts(sensor, dac, chain)
     core = run_core(volts)
     model = mm.Moltro(sensor, dac, chain, core)
@@ -799,10 +880,21 @@ def bench():
     # Change of f over the supply's 100 mV span at a fixed VCTRL, 27 C, worst of three VCTRL
     figure("core_push_span_pct", 100 * (math.exp(2 * PUSH_STEP * worst_of(core.push_per_volt)) - 1))
 
-    # Step response for the ring model's lag
-    tau, step = run_step()
-    say(f"one-code step moves VCTRL {1e3 * step:.2f} mV, tau {1e9 * tau:.1f} ns")
+    # Step response for the ring model's lag, and the DAC's kick
+    tau, step, kick, kick_tau = run_step()
+    say(f"one-code step moves VCTRL {1e3 * step:.2f} mV, tau {1e9 * tau:.1f} ns; "
+        f"kick {kick:.2f} steps decaying with {1e9 * kick_tau:.0f} ns")
     figure("chain_tau_ns", 1e9 * tau)
+    figure("dac_kick_lsb", kick)
+    figure("dac_kick_tau_ns", 1e9 * kick_tau)
+    kick_args = (kick, 1e9 * kick_tau)
+
+    # Index ring at each calibration temperature
+    probe = run_probe()
+    for temp in CAL_TEMPS:
+        say(f"probe at {temp} C: PCLK {probe[temp] / 1e6:.3f} MHz, {probe[temp] * PROBE_WINDOW:.1f} edges in "
+            f"{1e6 * PROBE_WINDOW:g} us")
+        figure(f"probe_{label(temp)}_mhz", probe[temp] / 1e6)
 
     # Calibrate with the logic at each temperature
     binary = compile_logic()
@@ -810,19 +902,22 @@ def bench():
     for temp in CAL_TEMPS:
         table_path = WORK / f"ring_table_{label(temp)}.txt"
         write_table(model, temp, table_path)
-        result = run_logic(binary, table_path, 1e9 * tau, temp)
-        f_model = model.frequency(result["scode"], result["icode"], temp)
+        result = run_logic(binary, table_path, 1e9 * tau, temp, probe_hz=probe[temp], kick=kick_args)
+        f_model = model.frequency(result["scode"], result["icode"], temp, coarse=result["coarse"])
         result["f"] = f_model
         results[temp] = result
-        points[temp] = (result["icode"], result["scode"], f_model)
+        points[temp] = (result["icode"], result["scode"], result["coarse"], f_model)
         if result["done_us"] < 0:
             say(f"logic at {temp} C: DONE did not rise within {LIMIT_US:g} us, so done_us is the limit")
         else:
-            say(f"logic at {temp} C: ICODE {result['icode']}, SCODE {result['scode']}, DONE after "
-                f"{result['done_us']:.2f} us, {f_model / 1e6:.3f} MHz by the model")
+            say(f"logic at {temp} C: probe count {result['probe_count']}, SCODE {result['scode']}, COARSE "
+                f"{result['coarse']}, ICODE {result['icode']}, DONE after {result['done_us']:.2f} us, "
+                f"{f_model / 1e6:.3f} MHz by the model")
     for temp, result in results.items():
+        figure(f"probe_count_{label(temp)}", result["probe_count"])
         figure(f"icode_{label(temp)}", result["icode"])
         figure(f"scode_{label(temp)}", result["scode"])
+        figure(f"coarse_{label(temp)}", result["coarse"])
         figure(f"cal_err_{label(temp)}_pct", mm.error_pct(result["f"]))
         figure(f"done_{label(temp)}_us", result["done_us"] if result["done_us"] >= 0 else LIMIT_US)
     figure("cal_err_pct", abs(worst_of([mm.error_pct(result["f"]) for result in results.values()])))
@@ -832,8 +927,8 @@ def bench():
 
     # Drift at held codes, and the error before calibration
     for temp in CAL_TEMPS:
-        icode, scode, _ = points[temp]
-        figure(f"drift_cal_{label(temp)}_pct", mm.drift_pct(model, scode, icode, temp, CURVE_TEMPS))
+        icode, scode, coarse, _ = points[temp]
+        figure(f"drift_cal_{label(temp)}_pct", mm.drift_pct(model, scode, icode, temp, CURVE_TEMPS, coarse=coarse))
     # Add 20 mV of offset at VCTRL either way, calibrate at 27 C with the logic, and hold the codes
     whatif = []
     for delta, name in ((-OFFSET_WHATIF, "offset_minus"), (OFFSET_WHATIF, "offset_plus")):
@@ -841,10 +936,10 @@ def bench():
         shifted = mm.Moltro(sensor, dac, shifted_chain, core)
         table_path = WORK / f"ring_table_{name}.txt"
         write_table(shifted, 27, table_path)
-        result = run_logic(binary, table_path, 1e9 * tau, 27, name)
-        drift = mm.drift_pct(shifted, result["scode"], result["icode"], 27, CURVE_TEMPS)
+        result = run_logic(binary, table_path, 1e9 * tau, 27, name, probe_hz=probe[27], kick=kick_args)
+        drift = mm.drift_pct(shifted, result["scode"], result["icode"], 27, CURVE_TEMPS, coarse=result["coarse"])
         say(f"offset {1e3 * delta:+.0f} mV at VCTRL: ICODE {result['icode']}, SCODE {result['scode']}, "
-            f"drift {drift:.2f} %")
+            f"COARSE {result['coarse']}, drift {drift:.2f} %")
         whatif.append(drift)
     figure("offset_whatif_drift_pct", max(whatif))
 
@@ -858,23 +953,23 @@ def bench():
         writer.writerow(["temp_c", "before_mhz", "after_mhz", "after_cold_mhz", "after_hot_mhz"])
         for temp in CURVE_TEMPS:
             row = [temp, model.frequency(mm.DEFAULT_SCODE, mm.MID_ICODE, temp)]
-            row += [model.frequency(points[cal][1], points[cal][0], temp) for cal in (27, -40, 125)]
+            row += [model.frequency(points[cal][1], points[cal][0], temp, coarse=points[cal][2]) for cal in (27, -40, 125)]
             writer.writerow([row[0]] + [f"{value / 1e6:.4f}" for value in row[1:]])
     with open(WORK / "cal_trace_27.csv", "w", newline="") as handle:
         writer = csv.writer(handle)
         writer.writerow(["time_us", "icode", "scode", "done"])
-        for when, icode, scode, done in results[27]["trace"]:
+        for when, icode, scode, _, done in results[27]["trace"]:
             writer.writerow([f"{when:.4f}", icode, scode, done])
 
     # Transistors at the same codes
     measured = run_agreement(points)
     departures = []
     for temp, frequency in measured.items():
-        departure = 100 * (points[temp][2] / frequency - 1)
+        departure = 100 * (points[temp][3] / frequency - 1)
         departures.append(departure)
-        say(f"{temp} C: transistors {frequency / 1e6:.3f} MHz, model {points[temp][2] / 1e6:.3f} MHz")
+        say(f"{temp} C: transistors {frequency / 1e6:.3f} MHz, model {points[temp][3] / 1e6:.3f} MHz")
         figure(f"f_transistor_{label(temp)}_mhz", frequency / 1e6)
-        figure(f"f_model_{label(temp)}_mhz", points[temp][2] / 1e6)
+        figure(f"f_model_{label(temp)}_mhz", points[temp][3] / 1e6)
         figure(f"agree_{label(temp)}_pct", departure)
     figure("agree_pct", abs(worst_of(departures)))
 

@@ -12,6 +12,7 @@ CODES = 64
 SLOPE_CODES = 8
 MID_ICODE = 32
 DEFAULT_SCODE = 6
+COARSE_CODES = 2
 # Crossings in one period of a three-stage ring: a rising and a falling edge at each stage
 RING_CROSSINGS = 6
 
@@ -98,18 +99,30 @@ def dac(block, icode, temp):
 
 @dataclass
 class Chain:
-    """VCTRL = VDAC + (g - 1)(VDAC - VCM) + k(SCODE)(VS - VCM) + Voff(SCODE)."""
+    """VCTRL = VDAC + (g - 1)(VDAC - VCM) + k(SCODE)(VS - VCM) + Voff(SCODE) + COARSE Vc(T)."""
     vcm: float
     gain: float
     slopes: list         # k by SCODE
     offsets: list        # Voff by SCODE, volts
+    coarse_temps: list = field(default_factory=list)   # temperatures of the COARSE step, rising
+    coarse_volts: list = field(default_factory=list)   # Vc, the VCTRL step of COARSE 1, volts
 
 
-def chain(block, vdac, vs, scode):
+def chain(block, vdac, vs, scode, coarse=0, temp=ROOM_C):
     if not 0 <= scode < SLOPE_CODES:
         raise ModelError(f"SCODE {scode} out of range")
-    return (vdac + (block.gain - 1) * (vdac - block.vcm)
-            + block.slopes[scode] * (vs - block.vcm) + block.offsets[scode])
+    if coarse not in (0, 1):
+        raise ModelError(f"COARSE {coarse} out of range")
+    vctrl = (vdac + (block.gain - 1) * (vdac - block.vcm)
+             + block.slopes[scode] * (vs - block.vcm) + block.offsets[scode])
+    return vctrl + coarse_step(block, temp) if coarse else vctrl
+
+
+def coarse_step(block, temp):
+    """VCTRL step of COARSE 1, quadratic in temperature through the measured temperatures."""
+    if not block.coarse_temps:
+        raise ModelError("the chain has no COARSE runs")
+    return lagrange(block.coarse_temps, block.coarse_volts, temp, order=2)
 
 
 def fit_dac_gain(vdac, vctrl):
@@ -166,26 +179,29 @@ class Moltro:
     chain: Chain
     core: Core
 
-    def vctrl(self, scode, icode, temp):
-        return chain(self.chain, dac(self.dac, icode, temp), sensor(self.sensor, temp), scode)
+    def vctrl(self, scode, icode, temp, coarse=0):
+        return chain(self.chain, dac(self.dac, icode, temp), sensor(self.sensor, temp), scode, coarse, temp)
 
-    def frequency(self, scode, icode, temp, vdd=None):
-        return core(self.core, self.vctrl(scode, icode, temp), temp, vdd)
+    def frequency(self, scode, icode, temp, vdd=None, coarse=0):
+        return core(self.core, self.vctrl(scode, icode, temp, coarse), temp, vdd)
 
 
 def frequency_table(model, temp, vdd=None):
-    """f in Hz for every (SCODE, ICODE) pair."""
-    return {(scode, icode): model.frequency(scode, icode, temp, vdd)
-            for scode in range(SLOPE_CODES) for icode in range(CODES)}
+    """f in Hz for every (COARSE, SCODE, ICODE) set."""
+    return {(coarse, scode, icode): model.frequency(scode, icode, temp, vdd, coarse)
+            for coarse in range(COARSE_CODES) for scode in range(SLOPE_CODES) for icode in range(CODES)}
 
 
 def vctrl_span(chain_block, dac_block, sensor_block, temps):
-    """Lowest and highest VCTRL over every code pair at the given temperatures."""
-    values = [chain(chain_block, dac(dac_block, icode, temp), sensor(sensor_block, temp), scode)
-              for temp in temps for scode in range(SLOPE_CODES) for icode in (0, CODES - 1)]
+    """Lowest and highest VCTRL over every code set at the given temperatures."""
+    def vctrl(icode, temp, scode, coarse):
+        return chain(chain_block, dac(dac_block, icode, temp), sensor(sensor_block, temp), scode, coarse, temp)
+    coarse_codes = range(COARSE_CODES) if chain_block.coarse_temps else (0,)
+    values = [vctrl(icode, temp, scode, coarse) for temp in temps for scode in range(SLOPE_CODES)
+              for icode in (0, CODES - 1) for coarse in coarse_codes]
     # The DAC path is monotonic only on a sound DAC: take every code where it may not be.
-    values += [chain(chain_block, dac(dac_block, icode, temp), sensor(sensor_block, temp), scode)
-               for temp in (temps[0], temps[-1]) for scode in (0, SLOPE_CODES - 1) for icode in range(CODES)]
+    values += [vctrl(icode, temp, scode, coarse) for temp in (temps[0], temps[-1]) for scode in (0, SLOPE_CODES - 1)
+               for icode in range(CODES) for coarse in coarse_codes]
     return min(values), max(values)
 
 
@@ -203,10 +219,10 @@ def error_pct(frequency, target=TARGET_HZ):
     return 100 * (frequency / target - 1)
 
 
-def drift_pct(model, scode, icode, temp_cal, temps, vdd=None):
+def drift_pct(model, scode, icode, temp_cal, temps, vdd=None, coarse=0):
     """Worst |f(T)/f(Tcal) - 1| over temps at held codes, percent."""
-    reference = model.frequency(scode, icode, temp_cal, vdd)
-    return abs(worst_magnitude([100 * (model.frequency(scode, icode, temp, vdd) / reference - 1)
+    reference = model.frequency(scode, icode, temp_cal, vdd, coarse)
+    return abs(worst_magnitude([100 * (model.frequency(scode, icode, temp, vdd, coarse) / reference - 1)
                                 for temp in temps]))
 
 
