@@ -81,8 +81,8 @@ xrf INN V2 VSS sky130_fd_pr__res_high_po_0p35 l=149.80
 xcf INN V2 sky130_fd_pr__cap_mim_m3_1 w=8 l=8
 .ends chain_dac
 
-* A3 network: unit weight for V1, 1/g = 2 for V2, in 150 kohm units
-.subckt chain_sum V1 V2 INN VCTRL VSS
+* A3 network: unit weight for V1, 1/g = 2 for V2, in 150 kohm units, and the coarse step
+.subckt chain_sum V1 V2 INN VCTRL COARSE VSS
 xra1 V1 M1 VSS sky130_fd_pr__res_high_po_0p35 l=149.80
 xra2 M1 INN VSS sky130_fd_pr__res_high_po_0p35 l=149.80
 xrb V2 INN VSS sky130_fd_pr__res_high_po_0p35 l=149.80
@@ -91,9 +91,16 @@ xrf2 M3 VCTRL VSS sky130_fd_pr__res_high_po_0p35 l=149.80
 
 * Cancel the input pole with a lead capacitor across the feedback pair, about 50 fF
 xcf INN VCTRL sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+
+* coarse step: COARSE high sinks VCM/Rx from the summing node, so VCTRL rises by
+* Rf VCM / Rx = 300 kohm * 0.70 V / 1.067 Mohm = 197 mV, 24 DAC codes; a ratio of poly
+* resistors, so the step holds over corners and temperature
+xrx INN MX VSS sky130_fd_pr__res_high_po_0p35 l=1071.60
+* switch to VSS, low-Vt: full gate drive, a few kohm against the megohm
+xsx MX COARSE VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends chain_sum
 
-.subckt chain VS VCM VDAC S0 S1 S2 VCTRL VDD VSS EN
+.subckt chain VS VCM VDAC S0 S1 S2 COARSE VCTRL VDD VSS EN
 
 * op-amp bias
 xbias VDD VSS EN IB1 IB2 IB3 bias
@@ -110,8 +117,8 @@ xa2 VCM N2 V2 IB2 VDD VSS EN opamp
 * wire estimate 5 fF, 50 um from A2 to A3's network
 cw_v2 V2 VSS 5f
 
-* A3: VCTRL = VCM - (V1 - VCM) - (V2 - VCM) / g
-xsum V1 V2 N3 VCTRL VSS chain_sum
+* A3: VCTRL = VCM - (V1 - VCM) - (V2 - VCM) / g, plus the coarse step
+xsum V1 V2 N3 VCTRL COARSE VSS chain_sum
 xa3 VCM N3 VCTRL IB3 VDD VSS EN opamp
 
 .ends chain

@@ -16,7 +16,7 @@ xbuffer RING CLK VDD VSS buffer
 cw_clk CLK VSS 5f
 .ends moltro_core
 
-.subckt moltro VDD VSS VREF VCM EN ICODE0 ICODE1 ICODE2 ICODE3 ICODE4 ICODE5 SCODE0 SCODE1 SCODE2 CLK
+.subckt moltro VDD VSS VREF VCM EN ICODE0 ICODE1 ICODE2 ICODE3 ICODE4 ICODE5 SCODE0 SCODE1 SCODE2 COARSE PEN CLK PCLK
 
 * sensor beside the ring
 xsensor VREF VS VSS sensor
@@ -29,10 +29,17 @@ xdac VREF VSS ICODE0 ICODE1 ICODE2 ICODE3 ICODE4 ICODE5 VDAC VDD VSS dac
 cw_vdac VDAC VSS 8f
 
 * control equation
-xchain VS VCM VDAC SCODE0 SCODE1 SCODE2 VCTRL VDD VSS EN chain
+xchain VS VCM VDAC SCODE0 SCODE1 SCODE2 COARSE VCTRL VDD VSS EN chain
 * wire estimate 15 fF, 150 um into the drawn core
 cw_vctrl VCTRL VSS 15f
 
 xcore VCTRL CLK VDD VSS EN moltro_core
+
+* index ring beside the logic, not drawn yet
+* wire estimate 5 fF, 50 um of PEN from the logic's edge
+cw_pen PEN VSS 5f
+xprobe PEN PCLK VDD VSS probe
+* wire estimate 10 fF, 100 um of PCLK to the logic's edge
+cw_pclk PCLK VSS 10f
 
 .ends moltro

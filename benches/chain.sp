@@ -5,7 +5,7 @@
 
 .include ../analog/chain.spice
 
-.param sc=5
+.param sc=5 cb=0
 vvdd vdd 0 {vdd}
 vvcm vcm_src 0 0.70
 rvcm vcm_src vcm 100
@@ -24,7 +24,9 @@ vs2 s2_src 0 {vdd*(floor(sc/4)-2*floor(sc/8))}
 rs0 s0_src s0 1k
 rs1 s1_src s1 1k
 rs2 s2_src s2 1k
-xchain vs vcm vdac s0 s1 s2 vctrl vdd 0 en chain
+vcb cb_src 0 {vdd*cb}
+rcb cb_src cb 1k
+xchain vs vcm vdac s0 s1 s2 cb vctrl vdd 0 en chain
 * mirror gate and wire
 cl vctrl 0 25f
 
@@ -64,5 +66,23 @@ echo "chain_offset_mv = $&offset"
 dc vvd 0.744 1.248 0.504
 let gain = (v(vctrl)[1] - v(vctrl)[0]) / (v(vdac)[1] - v(vdac)[0])
 echo "chain_dac_gain = $&gain"
+
+* Measure the coarse step at VCTRL in DAC codes of 8.2 mV, at -40, 27 and 125 C
+foreach tc -40 27 125
+  foreach cbit 0 1
+    alterparam cb = $cbit
+    reset
+    option temp = $tc
+    op
+    let vcb = v(vctrl)
+    set vc{$cbit} = "$&vcb"
+  end
+  let stepmv = ($vc1 - $vc0) * 1000
+  set name = $tc
+  if $tc = -40
+    set name = m40
+  end
+  echo "chain_coarse_{$name}_mv = $&stepmv"
+end
 .endc
 .end

@@ -9,6 +9,8 @@
 .param vstart=1
 * Hold EN en_drop below VDD (0 ties it to VDD).
 .param en_drop=0
+* Hold COARSE at coarse; raise PEN to pen at pen_at, so that the index ring starts from rest.
+.param coarse=0 pen=0 pen_at=2n
 * Step ICODE to nextcode at codestep_at (after 1 us) with 1 ns edges; the default lies beyond every run.
 .param nextcode=0 codestep_at=1
 
@@ -48,6 +50,10 @@ ric5 ic5_src icode5 1k
 rsc0 sc0_src scode0 1k
 rsc1 sc1_src scode1 1k
 rsc2 sc2_src scode2 1k
+vcoarse coarse_src 0 pwl(0 {vdd*vstart*coarse} 1u {vdd*coarse})
+rcoarse coarse_src coarse 1k
+vpen pen_src 0 pwl(0 0 {pen_at} 0 {pen_at+1n} {vdd*pen})
+rpen pen_src pen 1k
 
 * Feed REFCLK and RST_N to pin estimates: the transistor decks trim in .control, not in the logic.
 vrefclk refclk_src 0 pulse(0 {vdd} 10n 1n 1n 49n 100n)
@@ -64,3 +70,7 @@ crstn rst_n 0 5f
 vvddl vddl 0 {vdd}
 xdiv clk div_d 0 0 vddl vddl div_q div_d sky130_fd_sc_hd__dfxbp_1
 cclk clk 0 20f
+
+* Load PCLK like the logic's input: a kit flop's clock pin and 5 fF, on the flop's own supply.
+xpclkload pclk pclk_d 0 0 vddl vddl pclk_q pclk_d sky130_fd_sc_hd__dfxbp_1
+cpclk pclk 0 5f

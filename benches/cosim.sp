@@ -42,7 +42,7 @@ rrstn rstn_src rst_n 1k
 crstn rst_n 0 5f
 
 * analog top
-xdut vdd 0 vref vcm en icode0 icode1 icode2 icode3 icode4 icode5 scode0 scode1 scode2 clk moltro
+xdut vdd 0 vref vcm en icode0 icode1 icode2 icode3 icode4 icode5 scode0 scode1 scode2 coarse pen clk pclk moltro
 
 * Load CLK with the divider: kit flop as a divide-by-2 plus 20 fF of wire.
 * The flop has its own supply so that moltro's power leaves it out.
@@ -79,6 +79,15 @@ ric5 ic5_drv icode5 1k
 rsc0 sc0_drv scode0 1k
 rsc1 sc1_drv scode1 1k
 rsc2 sc2_drv scode2 1k
+
+* COARSE and PEN held low through 1 kohm, and PCLK loaded like a logic input: this logic
+* has no coarse bit or index count yet.
+vcoarse coarse_drv 0 0
+rcoarse coarse_drv coarse 1k
+vpen pen_drv 0 0
+rpen pen_drv pen 1k
+xpclkload pclk pclk_d 0 0 vddl vddl pclk_q pclk_d sky130_fd_sc_hd__dfxbp_1
+cpclk pclk 0 5f
 
 * Start the ring from one stage held low: the operating point alone leaves it metastable.
 .ic v(xdut.xcore.xring.n1out)=0

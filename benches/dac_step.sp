@@ -22,8 +22,9 @@ xa2 vcm n2 v2 ib2 vdd 0 en opamp
 * wire estimate 5 fF, as in the chain
 cw_v2 v2 0 5f
 
-* Hold the divider's input low: this bench has no ring
+* Hold the divider's and the PCLK load's inputs low: this bench has no ring
 rclk clk 0 10k
+rpclk pclk 0 10k
 
 .control
 save vdac

@@ -1,7 +1,12 @@
 * moltro clock count, .control lines
-* Counts the rising CLK edges of the current plot after $countfrom, as the logic's counter does,
-* with their times interpolated at half the supply, and leaves fcount (Hz) and edgecount.
-* Fewer than two edges count as 0 Hz, a slow code.
+* Counts the rising edges of CLK, or of the node that $countnode names, in the current plot after
+* $countfrom, as the logic's counter does, with their times interpolated at half the supply, and
+* leaves fcount (Hz) and edgecount. Fewer than two edges count as 0 Hz, a slow code.
+
+* Count CLK unless the deck names another node
+if $?countnode = 0
+  set countnode = clk
+end
 
 * Pair each point with the one before it
 let half = v(vdd)[0] / 2
@@ -10,8 +15,8 @@ let lastindex = points - 1
 let previndex = points - 2
 set lastpoint = "$&lastindex"
 set prevpoint = "$&previndex"
-let vbefore = v(clk)[0,$prevpoint]
-let vafter = v(clk)[1,$lastpoint]
+let vbefore = v($countnode)[0,$prevpoint]
+let vafter = v($countnode)[1,$lastpoint]
 let tbefore = time[0,$prevpoint]
 let tafter = time[1,$lastpoint]
 

@@ -38,7 +38,7 @@ ip2 0 f2 dc 0 ac 0
 cw_v2 f2 0 5f
 
 * A3 with its summing network
-xsum f1 f2 n3 f3 0 chain_sum
+xsum f1 f2 n3 f3 coarse 0 chain_sum
 xa3 vcm n3 o3 ib3 vdd 0 en opamp
 vp3 f3 o3 dc 0 ac 0
 ip3 0 f3 dc 0 ac 0
@@ -46,6 +46,9 @@ ip3 0 f3 dc 0 ac 0
 * VCTRL load: 15 fF of wire and the drawn core itself
 cw_vctrl f3 0 15f
 xcore f3 clk vdd 0 en moltro_core
+
+* Hold the PCLK load's input low: this bench has no index ring
+rpclk pclk 0 10k
 
 .control
 set pmmin = 1000
@@ -118,35 +121,43 @@ foreach ic 0 32 63
   destroy all
 end
 
-* Measure A3 at the default codes
-alterparam scode = 3
-alterparam icode = 32
-reset
-save o3 f3 n3 vcm vp3#branch
-alter @vp3[acmag] = 1
-ac dec 20 1k 1g
-set vplot = $curplot
-alter @vp3[acmag] = 0
-alter @ip3[acmag] = 1
-ac dec 20 1k 1g
-let tv = -{$vplot}.v(o3)/{$vplot}.v(f3)
-let ir = vp3#branch
-let ti = ir/(1 - ir)
-let loop = (tv*ti - 1)/(tv + ti + 2)
-let gain = {$vplot}.v(o3)/({$vplot}.v(vcm) - {$vplot}.v(n3))
-let loopmag = mag(loop)
-let loopph = 180 + cph(loop)*180/pi
-let gainmag = mag(gain)
-meas ac loop_fc when loopmag = 1 fall = 1
-meas ac loop_pm find loopph at = loop_fc
-meas ac amp_gbw when gainmag = 1 fall = 1
-let fcm = loop_fc/1e6
-let gbwm = amp_gbw/1e6
-echo "pm_a3 = $&loop_pm"
-echo "fc_a3_mhz = $&fcm"
-echo "gbw_a3_mhz = $&gbwm"
-if loop_pm < $pmmin
-  set pmmin = "$&loop_pm"
+* Measure A3 at the default codes, with COARSE low and high
+foreach cb 0 1
+  alterparam scode = 3
+  alterparam icode = 32
+  alterparam coarse = $cb
+  reset
+  save o3 f3 n3 vcm vp3#branch
+  alter @vp3[acmag] = 1
+  ac dec 20 1k 1g
+  set vplot = $curplot
+  alter @vp3[acmag] = 0
+  alter @ip3[acmag] = 1
+  ac dec 20 1k 1g
+  let tv = -{$vplot}.v(o3)/{$vplot}.v(f3)
+  let ir = vp3#branch
+  let ti = ir/(1 - ir)
+  let loop = (tv*ti - 1)/(tv + ti + 2)
+  let gain = {$vplot}.v(o3)/({$vplot}.v(vcm) - {$vplot}.v(n3))
+  let loopmag = mag(loop)
+  let loopph = 180 + cph(loop)*180/pi
+  let gainmag = mag(gain)
+  meas ac loop_fc when loopmag = 1 fall = 1
+  meas ac loop_pm find loopph at = loop_fc
+  meas ac amp_gbw when gainmag = 1 fall = 1
+  let fcm = loop_fc/1e6
+  let gbwm = amp_gbw/1e6
+  set suffix = ""
+  if $cb = 1
+    set suffix = "_coarse"
+  end
+  echo "pm_a3{$suffix} = $&loop_pm"
+  echo "fc_a3{$suffix}_mhz = $&fcm"
+  echo "gbw_a3{$suffix}_mhz = $&gbwm"
+  if loop_pm < $pmmin
+    set pmmin = "$&loop_pm"
+  end
+  destroy all
 end
 
 echo "pm_min_deg = $pmmin"

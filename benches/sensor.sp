@@ -8,8 +8,9 @@
 .include conditions.inc
 .include ../analog/chain.spice
 
-* Park CLK low: no clock drives the divider in this deck
+* Park CLK and PCLK low: no clock drives the divider or the PCLK load in this deck
 rclk clk 0 1meg
+rpclk pclk 0 1meg
 
 * sensor beside the ring
 xsensor vref vs 0 sensor
@@ -20,7 +21,7 @@ cw_vs vs 0 10f
 vdac vdac_src 0 1.0
 rdac vdac_src vdac 20k
 
-xchain vs vcm vdac scode0 scode1 scode2 vctrl vdd 0 en chain
+xchain vs vcm vdac scode0 scode1 scode2 0 vctrl vdd 0 en chain
 * VCTRL load: wire and mirror gate
 cw_vctrl vctrl 0 25f
 

@@ -6,7 +6,7 @@
 .include ../analog/chain.spice
 .include ../analog/moltro.spice
 
-xdut vdd 0 vref vcm en icode0 icode1 icode2 icode3 icode4 icode5 scode0 scode1 scode2 clk moltro
+xdut vdd 0 vref vcm en icode0 icode1 icode2 icode3 icode4 icode5 scode0 scode1 scode2 coarse pen clk pclk moltro
 
 * Start the ring from one stage held low: the operating point alone leaves it metastable.
 * An EN pulse would do the same but upsets the chain for 600 ns.
