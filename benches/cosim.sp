@@ -53,21 +53,23 @@ cclk clk 0 20f
 * Read the logic's inputs at half the supply, 100 ps after the crossing
 * FORCE is tied low, so the forced codes are tied low too.
 .model logic_in adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=100p fall_delay=100p
-alogic_in [refclk rst_n en 0 0 0 0 0 0 0 0 0 0 clk]
+alogic_in [refclk rst_n en 0 0 0 0 0 0 0 0 0 0 0 clk pclk]
 + [d_refclk d_rst_n d_en d_force d_icode_in5 d_icode_in4 d_icode_in3 d_icode_in2 d_icode_in1 d_icode_in0
-+ d_scode_in2 d_scode_in1 d_scode_in0 d_ring_clk] logic_in
++ d_scode_in2 d_scode_in1 d_scode_in0 d_coarse_in d_ring_clk d_probe_clk] logic_in
 
 * calibration logic, one input and one output vector, each from its MSB down
 * The delay stands for the flops' clock to output.
 .model logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/moltro_cal_cosim.vvp"] delay=500p
 alogic [d_refclk d_rst_n d_en d_force d_icode_in5 d_icode_in4 d_icode_in3 d_icode_in2 d_icode_in1 d_icode_in0
-+ d_scode_in2 d_scode_in1 d_scode_in0 d_ring_clk]
-+ [d_icode5 d_icode4 d_icode3 d_icode2 d_icode1 d_icode0 d_scode2 d_scode1 d_scode0 d_done d_err] logic
++ d_scode_in2 d_scode_in1 d_scode_in0 d_coarse_in d_ring_clk d_probe_clk]
++ [d_icode5 d_icode4 d_icode3 d_icode2 d_icode1 d_icode0 d_scode2 d_scode1 d_scode0 d_coarse d_pen d_done d_err]
++ logic
 
 * Drive the logic's outputs at VDD levels with 1 ns edges
 .model logic_out dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=1n t_fall=1n
-alogic_out [d_icode5 d_icode4 d_icode3 d_icode2 d_icode1 d_icode0 d_scode2 d_scode1 d_scode0 d_done d_err]
-+ [ic5_drv ic4_drv ic3_drv ic2_drv ic1_drv ic0_drv sc2_drv sc1_drv sc0_drv done err] logic_out
+alogic_out [d_icode5 d_icode4 d_icode3 d_icode2 d_icode1 d_icode0 d_scode2 d_scode1 d_scode0 d_coarse d_pen
++ d_done d_err]
++ [ic5_drv ic4_drv ic3_drv ic2_drv ic1_drv ic0_drv sc2_drv sc1_drv sc0_drv coarse_drv pen_drv done err] logic_out
 
 * code pins through 1 kohm, as in the top bench
 ric0 ic0_drv icode0 1k
@@ -80,11 +82,8 @@ rsc0 sc0_drv scode0 1k
 rsc1 sc1_drv scode1 1k
 rsc2 sc2_drv scode2 1k
 
-* COARSE and PEN held low through 1 kohm, and PCLK loaded like a logic input: this logic
-* has no coarse bit or index count yet.
-vcoarse coarse_drv 0 0
+* COARSE and PEN from the logic through 1 kohm, and PCLK loaded like a logic input
 rcoarse coarse_drv coarse 1k
-vpen pen_drv 0 0
 rpen pen_drv pen 1k
 xpclkload pclk pclk_d 0 0 vddl vddl pclk_q pclk_d sky130_fd_sc_hd__dfxbp_1
 cpclk pclk 0 5f
@@ -94,7 +93,7 @@ cpclk pclk 0 5f
 
 .control
 * Keep only the clock, the code pins and the logic's flags
-save clk icode0 icode1 icode2 icode3 icode4 icode5 scode0 scode1 scode2 done err
+save clk icode0 icode1 icode2 icode3 icode4 icode5 scode0 scode1 scode2 coarse pen done err
 
 * Run until DONE rises or the limit
 echo "cosim: calibration from reset release, until DONE or the limit"
@@ -118,11 +117,11 @@ if tstopped < run_stop
   echo "cosim: ended at $&tstopped s"
 end
 
-* Join the pins into one word: icode + 64 scode + 512 done + 1024 err
+* Join the pins into one word: icode + 64 scode + 512 done + 1024 err + 2048 coarse + 4096 pen
 let word = (v(icode0) gt half) + 2 * (v(icode1) gt half) + 4 * (v(icode2) gt half) + 8 * (v(icode3) gt half)
 + + 16 * (v(icode4) gt half) + 32 * (v(icode5) gt half)
 + + 64 * ((v(scode0) gt half) + 2 * (v(scode1) gt half) + 4 * (v(scode2) gt half))
-+ + 512 * (v(done) gt half) + 1024 * (v(err) gt half)
++ + 512 * (v(done) gt half) + 1024 * (v(err) gt half) + 2048 * (v(coarse) gt half) + 4096 * (v(pen) gt half)
 wrdata cosim_word.txt word
 wrdata cosim_clk.txt v(clk)
 rusage time

@@ -14,7 +14,9 @@ SCODE_SHIFT = 6
 SCODE_MASK = 7
 DONE_BIT = 512
 ERR_BIT = 1024
-WORD_LIMIT = 2048
+COARSE_BIT = 2048
+PEN_BIT = 4096
+WORD_LIMIT = 8192
 
 # The pins cross half the supply within a few samples of each other, so a word must hold this
 # long to count as a change.
@@ -54,7 +56,8 @@ def fields(word):
 
 def describe(word):
     icode, scode, done, err = fields(word)
-    return f"icode {icode} scode {scode}" + " DONE" * done + " ERR" * err
+    coarse = int(bool(word & COARSE_BIT))
+    return f"icode {icode} scode {scode} coarse {coarse}" + " PEN" * bool(word & PEN_BIT) + " DONE" * done + " ERR" * err
 
 
 def measure_cosim(folder):
@@ -74,6 +77,7 @@ def measure_cosim(folder):
     icode, scode, _, err = fields(trace[-1][1])
     if not fields(trace[-1][1])[2]:
         raise MeasureError(f"DONE fell again at {trace[-1][0] * 1e6:.3f} us")
+    print(f"cosim: final {describe(trace[-1][1])}")
 
     # Find the clock's rising edges after DONE
     window = [value for time, value in zip(clk_times, clk_values) if time >= done_at]

@@ -22,10 +22,12 @@ import moltro_model as mm  # noqa: E402
 ROOT = Path(__file__).resolve().parents[1]
 CAL_TEMPS = (-40, 27, 125)
 CURVE_TEMPS = tuple(range(-40, 126, 5))
-# Probe: a transient from PEN's rise, its PCLK counted over the logic's 4 us window
-PROBE_RUN = 400e-9
-PROBE_START = 100e-9
-PROBE_CYCLES = 12
+# Probe: a transient from PEN's rise, PCLK's period over three cycles from 10 ns, counted over the
+# logic's 4 us window. PCLK's periods agree within 0.01 % from its first cycle (tt, 450 ns runs),
+# and three cycles of the slowest probe, about 46 MHz, end before 100 ns.
+PROBE_RUN = 110e-9
+PROBE_START = 10e-9
+PROBE_CYCLES = 3
 PROBE_WINDOW = 4e-6
 # Start, stop and step of the sensor's sweep at the default SCODE, and of the other SCODEs' sweeps
 SENSOR_TEMPS = (-40, 125, 27.5)
@@ -422,10 +424,11 @@ def run_probe():
     """The index ring at each calibration temperature: PCLK's frequency from PEN's rise."""
     lines = head("index ring (probe) over temperature", conditions=False) + [
         "vvdd vdd 0 {vdd}",
-        "* PEN rises through 1 kohm after the operating point, which holds the ring stopped",
-        "vpen pen_src 0 pwl 0 0 2n 0 2.1n {vdd}",
+        "* PEN rises through 1 kohm at 2 ns from the operating point, which holds the ring stopped",
+        "vpen pen_src 0 pwl(0 0 2n 0 3n {vdd})",
         "rpen pen_src pen 1k",
         "xprobe pen pclk vdd 0 probe",
+        "cw_pclk pclk 0 10f",
         "* Load PCLK like the logic's input: a kit flop's clock pin, on its own supply, and 5 fF.",
         "vvddl vddl 0 {vdd}",
         "xload pclk d 0 0 vddl vddl q d sky130_fd_sc_hd__dfxbp_1",
@@ -437,7 +440,7 @@ def run_probe():
     ]
     outputs = []
     for temp in CAL_TEMPS:
-        lines += [f"option temp = {temp}", f"tran 20p {PROBE_RUN}", f"wrdata probe_{label(temp)}.txt v(pclk)",
+        lines += [f"option temp = {temp}", f"tran 50p {PROBE_RUN}", f"wrdata probe_{label(temp)}.txt v(pclk)",
                   "destroy $curplot"]
         outputs.append(f"probe_{label(temp)}.txt")
     run_deck("probe", lines, outputs)
@@ -455,8 +458,9 @@ def run_step():
         "xmirror vctrl vbp vbn vdd 0 en mirror",
         "cw_vbp vbp 0 4f",
         "cw_vbn vbn 0 4f",
-        "* Hold the divider's input low: this deck has no ring",
+        "* Hold the divider's inputs low: this deck has no ring and no index ring",
         "rclk clk 0 10k",
+        "rpclk pclk 0 10k",
         ".control",
         "set wr_singlescale",
         "set wr_vecnames",
@@ -540,7 +544,7 @@ def compile_logic():
     return binary
 
 
-def run_logic(binary, table_path, tau_ns, temp, name=None, probe_hz=70e6, kick=(5.0, 270.0)):
+def run_logic(binary, table_path, tau_ns, temp, name=None, probe_hz=60.5e6, kick=(5.0, 270.0)):
     """The logic in Icarus on a ring table, with the probe at probe_hz and the DAC's kick (LSB, ns)."""
     log = WORK / f"cal_{name or label(temp)}.log"
     try:
@@ -654,6 +658,8 @@ def run_bias_noise(icode, scode, coarse):
         "cw_ring ring 0 2f",
         "xbuffer ring clk vdd 0 buffer",
         "cw_clk clk 0 5f",
+        "* Hold the index ring's load low: this deck has no index ring",
+        "rpclk pclk 0 10k",
         "* poly resistor check: res_high_po fed through an equal resistor that makes no noise",
         "vpoly poly_src 0 dc 1 ac 1",
         f"rpolyfeed poly_src poly {POLY_FEED_OHMS:g} noisy=0",

@@ -16,10 +16,10 @@ module tb_moltro_cal;
   localparam real ShortSettlePct = 0.5;    // mean settling error in a 1 us window: half a count
   localparam real LongSettlePct  = 0.0625; // in a 4 us window: a quarter count
   localparam real RefclkLostUs = 10.0;     // ERR after REFCLK stops, at most
-  // probe frequencies of the index ring's corners (31 stages, divided by 8)
-  localparam real SlowProbeHz  = 53.5e6;
-  localparam real TypProbeHz   = 69.75e6;
-  localparam real FastProbeHz  = 86.25e6;
+  // probe frequencies: probe bench at tt, 27 C, and the same scaled to the ss and ff corners
+  localparam real SlowProbeHz  = 46.5e6;
+  localparam real TypProbeHz   = 60.5e6;
+  localparam real FastProbeHz  = 74.75e6;
 
   logic       refclk = 1'b0;
   logic       refclk_on = 1'b1;

@@ -17,8 +17,8 @@ from test_measure import square, write  # noqa: E402
 STEP = 0.1e-9
 
 
-def word_of(icode, scode, done=False, err=False):
-    return icode + 64 * scode + 512 * done + 1024 * err
+def word_of(icode, scode, done=False, err=False, coarse=False, pen=False):
+    return icode + 64 * scode + 512 * done + 1024 * err + 2048 * coarse + 4096 * pen
 
 
 def word_wave(changes, end):
@@ -53,15 +53,16 @@ def write_run(folder, changes, end, period=10e-9):
 
 # Synthetic runs
 
-CALIBRATION = [(0.0, word_of(32, 6)), (4.5e-6, word_of(16, 6)), (5.8e-6, word_of(31, 6)),
-               (6.0e-6, word_of(31, 6, done=True))]
+CALIBRATION = [(0.0, word_of(32, 6)), (3.0e-6, word_of(32, 6, pen=True)), (4.0e-6, word_of(48, 2)),
+               (4.5e-6, word_of(16, 2, coarse=True)), (5.8e-6, word_of(31, 2, coarse=True)),
+               (6.0e-6, word_of(31, 2, done=True, coarse=True))]
 
 
 def test_figures_of_a_calibration(tmp_path):
     write_run(tmp_path, CALIBRATION, 8e-6, period=10.05e-9)
     figures = cosim_post.measure_cosim(tmp_path)
     assert figures["cosim_done_us"] == pytest.approx(5.0, abs=0.001)
-    assert (figures["cosim_icode"], figures["cosim_scode"], figures["cosim_err"]) == (31, 6, 0)
+    assert (figures["cosim_icode"], figures["cosim_scode"], figures["cosim_err"]) == (31, 2, 0)
     assert figures["cosim_f_mhz"] == pytest.approx(100 / 1.005, rel=1e-4)
     assert figures["cosim_err_pct"] == pytest.approx(100 * (1 / 1.005 - 1), abs=1e-3)
     assert figures["cosim_f_at_done_mhz"] == pytest.approx(100 / 1.005, rel=1e-4)
@@ -105,6 +106,13 @@ def test_too_few_cycles_after_done(tmp_path):
 def test_not_a_word():
     with pytest.raises(MeasureError, match="not a word"):
         cosim_post.stable_words([0.0, 1e-9], [416.0, 416.5])
+    with pytest.raises(MeasureError, match="not a word"):
+        cosim_post.stable_words([0.0, 1e-9], [416.0, 8192.0])
+
+
+def test_trace_names_coarse_and_the_probe():
+    assert cosim_post.describe(word_of(48, 2, pen=True)) == "icode 48 scode 2 coarse 0 PEN"
+    assert cosim_post.describe(word_of(31, 2, done=True, coarse=True)) == "icode 31 scode 2 coarse 1 DONE"
 
 
 def test_missing_files_exit_nonzero(tmp_path):

@@ -23,6 +23,9 @@ LSB = 8.2e-3
 S = 1.15
 CURVE = 0.6
 TEMPCO = 1.4e-3
+# COARSE step at VCTRL: 24 codes, rising by 1 mV over -40 to 125 C
+COARSE_TEMPS = [-40.0, 27.0, 125.0]
+COARSE_VOLTS = [0.1964, 0.1968, 0.1974]
 
 
 def dac_volts(icode):
@@ -38,7 +41,8 @@ def known_model(a1=A1, slope_sign=1.0, curve=CURVE):
     sensor = mm.Sensor(0.7, a1, 0.0)
     dac = mm.Dac([-40, 27, 125], [[dac_volts(code) for code in range(64)] for _ in range(3)])
     # k = 0.46 + 0.04 SCODE; SCODE 6's k cancels the core's tempco to first order
-    chain = mm.Chain(0.7, 1.0, [slope_sign * (0.46 + 0.04 * code) for code in range(8)], [0.0] * 8)
+    chain = mm.Chain(0.7, 1.0, [slope_sign * (0.46 + 0.04 * code) for code in range(8)], [0.0] * 8,
+                     COARSE_TEMPS, COARSE_VOLTS)
     volts = [0.6 + 0.1 * index for index in range(10)]
     temps = [-40, -10, 27, 60, 95, 125]
     log_hz = [[math.log(1e8) + S * (v - centre) + curve * (v - centre) ** 2 - TEMPCO * (t - 27) for v in volts]
@@ -88,8 +92,35 @@ def test_supply_moves_frequency_by_push():
 def test_frequency_rises_with_icode_and_table_is_complete():
     model, _ = known_model()
     table = mm.frequency_table(model, 27)
-    assert len(table) == 512
-    assert all(table[(6, code + 1)] > table[(6, code)] for code in range(63))
+    assert len(table) == 1024
+    for coarse in (0, 1):
+        assert all(table[(coarse, 6, code + 1)] > table[(coarse, 6, code)] for code in range(63))
+
+
+def test_coarse_adds_its_step_at_each_temperature():
+    model, centre = known_model()
+    for temp, step in zip(COARSE_TEMPS, COARSE_VOLTS):
+        assert model.vctrl(6, 20, temp, coarse=1) - model.vctrl(6, 20, temp) == pytest.approx(step, abs=1e-12)
+    # the range's step moves f as the core's ln f at the higher VCTRL
+    vctrl = dac_volts(20) + COARSE_VOLTS[1]
+    assert math.log(model.frequency(6, 20, 27, coarse=1)) == pytest.approx(known_log_f(vctrl, 27, centre), abs=1e-9)
+    assert mm.drift_pct(model, 6, 8, 27, range(-40, 126, 5), coarse=1) != mm.drift_pct(model, 6, 8, 27, range(-40, 126, 5))
+
+
+def test_coarse_needs_its_runs_and_a_bit():
+    chain = mm.Chain(0.7, 1.0, [0.7] * 8, [0.0] * 8)
+    assert mm.chain(chain, 1.0, 0.7, 6) == pytest.approx(1.0)
+    with pytest.raises(mm.ModelError):
+        mm.chain(chain, 1.0, 0.7, 6, coarse=1)
+    with pytest.raises(mm.ModelError):
+        mm.chain(mm.Chain(0.7, 1.0, [0.7] * 8, [0.0] * 8, COARSE_TEMPS, COARSE_VOLTS), 1.0, 0.7, 6, coarse=2)
+
+
+def test_vctrl_span_holds_the_upper_range():
+    model, _ = known_model()
+    low, high = mm.vctrl_span(model.chain, model.dac, model.sensor, [-40, 27, 125])
+    assert high >= model.vctrl(7, 63, 125, coarse=1) - 1e-12
+    assert low <= model.vctrl(0, 0, -40) + 1e-12
 
 
 # Fits
@@ -218,9 +249,10 @@ def test_columns_with_the_wrong_count_fail():
 
 def test_logic_log_read():
     result = bench.parse_logic((CASES / "model_logic_ok.log").read_text(), "case")
-    assert (result["icode"], result["scode"], result["done"], result["err"]) == (31, 6, 1, 0)
-    assert result["done_us"] == pytest.approx(23.43)
-    assert result["trace"][-1] == (23.43, 31, 6, 1)
+    assert (result["icode"], result["scode"], result["coarse"], result["done"], result["err"]) == (31, 6, 0, 1, 0)
+    assert result["probe_count"] == 242
+    assert result["done_us"] == pytest.approx(32.33)
+    assert result["trace"][-1] == (32.33, 31, 6, 0, 1)
 
 
 def test_logic_log_without_done_reads_as_late():
@@ -261,6 +293,22 @@ def test_step_tau_of_a_known_exponential():
     tau, step = bench.step_tau(times, values, 1.5e-6)
     assert tau == pytest.approx(100e-9, rel=0.02)
     assert step == pytest.approx(8e-3, rel=1e-3)
+
+
+def test_step_kick_of_a_known_overshoot():
+    # a 8 mV step that overshoots by 5 steps and decays with 270 ns
+    times = [i * 1e-9 for i in range(4000)]
+    values = [1.0 if t < 1.5e-6 else 1.0 + 8e-3 * (1 + 5 * math.exp(-(t - 1.5e-6) / 270e-9)) for t in times]
+    kick, tau = bench.step_kick(times, values, 1.5e-6, 8e-3)
+    assert kick == pytest.approx(5.0, rel=0.01)
+    assert tau == pytest.approx(270e-9, rel=0.01)
+
+
+def test_step_kick_refuses_a_growing_excess():
+    times = [i * 1e-9 for i in range(4000)]
+    values = [1.0 if t < 1.5e-6 else 1.0 + 8e-3 * (1 + 1e3 * (t - 1.5e-6) * (t < 2.3e-6)) for t in times]
+    with pytest.raises(bench.BenchError):
+        bench.step_kick(times, values, 1.5e-6, 8e-3)
 
 
 def test_edge_slope_of_a_known_triangle(tmp_path):
