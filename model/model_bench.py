@@ -935,6 +935,15 @@ def bench():
     for temp in CAL_TEMPS:
         icode, scode, coarse, _ = points[temp]
         figure(f"drift_cal_{label(temp)}_pct", mm.drift_pct(model, scode, icode, temp, CURVE_TEMPS, coarse=coarse))
+    # Show the drift each SCODE would give from 27 C, at its nearest code to 100 MHz, for the table
+    by_scode = []
+    for scode in range(mm.SLOPE_CODES):
+        nearest = min(((coarse, icode) for coarse in range(mm.COARSE_CODES) for icode in range(mm.CODES)),
+                      key=lambda pair: abs(model.frequency(scode, pair[1], 27, coarse=pair[0]) - mm.TARGET_HZ))
+        by_scode.append(mm.drift_pct(model, scode, nearest[1], 27, CURVE_TEMPS, coarse=nearest[0]))
+    say("drift from 27 C at each SCODE's nearest code: " + ", ".join(f"{drift:.2f}" for drift in by_scode)
+        + f" % (least at SCODE {int(np.argmin(by_scode))})")
+
     # Add 20 mV of offset at VCTRL either way, calibrate at 27 C with the logic, and hold the codes
     whatif = []
     for delta, name in ((-OFFSET_WHATIF, "offset_minus"), (OFFSET_WHATIF, "offset_plus")):

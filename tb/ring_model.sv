@@ -5,10 +5,11 @@
 // The table file holds one line "coarse scode icode f_hz" for each of the 1024 code sets, in any
 // order; lines that begin with '#' are comments. ln f follows the applied codes through a
 // first-order lag of ring_tau_ns, which stands for the chain's settling, and through the DAC's
-// kick after an ICODE step: the string jumps by ring_kick_lsb codes on a step whose carry moves
-// five bits against it (31 to 32: +5 LSB), in proportion to the bits so moved, and decays with
-// ring_kick_tau_ns (dac_step bench, tt: 5 LSB, 0.27 us). The probe runs at probe_hz while
-// probe_en is high; probe_hz 0 stands for a probe that never starts.
+// kick after an ICODE step: VCTRL jumps by ring_kick_lsb codes on a step whose carry moves
+// five bits against it (31 to 32), in proportion to the bits so moved, and decays with
+// ring_kick_tau_ns. The defaults are the model bench's at tt (8.1 codes at VCTRL, 273 ns; the
+// dac_step bench sees 5 LSB and 0.27 us at VDAC). The probe runs at probe_hz while probe_en is
+// high; probe_hz 0 stands for a probe that never starts.
 module moltro_ring_model (
     input  logic       en,
     input  logic       stop,
@@ -25,8 +26,8 @@ module moltro_ring_model (
   real   table_hz[0:Entries-1];
   real   table_log[0:Entries-1];  // ln of table_hz, once
   real   tau_ns = 150.0;
-  real   kick_lsb = 5.0;
-  real   kick_tau_ns = 270.0;
+  real   kick_lsb = 8.1;
+  real   kick_tau_ns = 273.0;
   real   probe_hz = 60.5e6;
   real   scale = 1.0;        // multiplies every frequency; testbenches move the target with it
   real   kick_at_step = 0.0; // the string's excursion at the last ICODE step, in codes

@@ -1,18 +1,19 @@
 # moltro model of errors and noise
 
-The model predicts the clock's frequency for any slope code, intercept code, temperature and
-supply from the blocks' own simulations at one corner. It composes the blocks as the
+The model predicts the clock's frequency for any range bit, slope code, intercept code,
+temperature and supply from the blocks' own simulations at one corner. It composes the blocks as the
 architecture names them, so each error of the control equation can be traced to its block.
 
 | function in `moltro_model.py` | what it holds | from |
 |---|---|---|
 | `sensor` | VS = VS0 + a1 (T − 27) + a2 (T − 27)² | sensor loaded by the chain at SCODE 6, 7 temperatures from −40 to 125 C |
 | `dac` | VDAC at each of the 64 codes, quadratic in temperature | DAC loaded by A2's input network and op-amp, at −40, 27 and 125 C |
-| `chain` | VCTRL = VDAC + (g − 1)(VDAC − VCM) + k(SCODE)(VS − VCM) + Voff(SCODE) | sensor, DAC and chain as in the top, over temperature at each SCODE, and ICODE 0 and 63 at 27 C |
+| `chain` | VCTRL = VDAC + (g − 1)(VDAC − VCM) + k(SCODE)(VS − VCM) + Voff(SCODE) + COARSE·Vc(T) | sensor, DAC and chain as in the top, over temperature at each SCODE, at COARSE 1 and SCODE 6 over temperature, and ICODE 0 and 63 at 27 C |
+| `coarse_step` | Vc, the VCTRL step of COARSE 1, quadratic in temperature | the COARSE 1 sweep less the SCODE 6 sweep, 7 temperatures from −40 to 125 C |
 | `core` | ln f on a VCTRL by temperature grid, cubic along VCTRL, then cubic across temperature, plus d ln f / d VDD | drawn core, 11 VCTRL by −40, −10, 27, 60, 95, 125 C at the corner's supply, and ±50 mV at 27 C |
 
-The grid's VCTRL span is the model's own span over every code pair at −40, 27 and 125 C, with
-30 mV to spare, so the table never extrapolates. A straight line would hide the curvature that
+The grid's VCTRL span is the model's own span over every code set, both ranges, at −40, 27 and
+125 C, with 30 mV to spare, so the table never extrapolates. A straight line would hide the curvature that
 sets the residual drift, which is why ln f is interpolated rather than fitted.
 
 ## Running the bench
@@ -25,12 +26,17 @@ signoff sim signoff/moltro.toml model --corner tt --out build/model_tt
 ```
 
 The bench writes its decks into its run folder, includes the corner's models and cells, and runs
-each deck in ngspice on one thread. After the block runs it writes the model's frequency for all
-512 code pairs at −40, 27 and 125 C as ring tables (`ring_table_m40.txt` and so on) and runs the
-real `rtl/moltro_cal.sv` on them in Icarus (`tb/tb_cal_model.sv` around `tb/ring_model.sv`,
-REFCLK 10 MHz, a 200 us limit). The ring model's lag is the time constant of VCTRL after a
-one-code step. The whole circuit then runs on transistors at each temperature's calibrated
-codes, and the bench ends with the jitter estimate. Any failed simulation, unread output or
+each deck in ngspice on one thread. It runs the index ring (`probe`) at −40, 27 and 125 C,
+loaded as in the top, and takes PCLK's frequency from three periods after PEN rises. After the
+block runs it writes the model's frequency for all 1024 code sets (COARSE, SCODE, ICODE) at −40,
+27 and 125 C as ring tables (`ring_table_m40.txt` and so on) and runs the real
+`rtl/moltro_cal.sv` on them in Icarus (`tb/tb_cal_model.sv` around `tb/ring_model.sv`, REFCLK
+10 MHz, a 200 us limit), with the probe at its PCLK frequency of that temperature. The ring
+model's lag is the time constant of VCTRL after a one-code step (its 63 % point), and the DAC's
+kick rides on it: the excess of VCTRL over its final level 0.3 and 0.6 us after a 31 to 32 step
+gives the kick's size in codes and its time constant, and the ring model scales the kick by the
+bits that a step's carry moves. The whole circuit then runs on transistors at each
+temperature's calibrated codes, PEN low, and the bench ends with the jitter estimate. Any failed simulation, unread output or
 missing line ends the bench with a non-zero exit.
 
 `make ring_table` runs the bench at tt and copies its 27 C table to
@@ -52,11 +58,14 @@ Rows of the specification read `cal_err_pct`, `done_us`, `agree_pct` and `jitter
 | `cal_err_pct` | worst \|f/100 MHz − 1\| at the logic's final codes over −40, 27 and 125 C, by the model |
 | `done_us` | latest DONE after reset release over the three calibrations; the 200 us limit if DONE never rose, which a log line states |
 | `cal_done_all`, `cal_err_flag_any` | 1 when DONE rose in all three, and when ERR was high in any |
-| `icode_T`, `scode_T`, `cal_err_T_pct` | each calibration's codes and error (m40 stands for −40) |
+| `icode_T`, `scode_T`, `coarse_T`, `cal_err_T_pct` | each calibration's codes and error (m40 stands for −40) |
+| `probe_T_mhz`, `probe_count_T` | the index ring's PCLK at T (transistors), and the count the logic took from it |
 | `drift_cal_T_pct` | worst departure over −40 to 125 C from f at the calibration temperature, codes held |
 | `before_err_pct`, `before_err_27_pct` | error at ICODE 32, SCODE 6: worst over −40 to 125 C, and at 27 C |
 | `agree_pct` | worst \|f_model / f_transistor − 1\| at the three temperatures, 30 cycles by interpolated crossings |
-| `chain_model_resid_mv` | worst difference between the model's VCTRL and the chain runs |
+| `chain_model_resid_mv` | worst difference between the model's VCTRL and the chain runs, COARSE 1 included |
+| `chain_coarse_mv`, `chain_coarse_codes`, `chain_coarse_span_mv` | VCTRL step of COARSE 1 at 27 C, in volts and in DAC codes, and its spread over −40 to 125 C |
+| `chain_tau_ns`, `dac_kick_lsb`, `dac_kick_tau_ns` | the ring model's lag, and the DAC's kick after a 31 to 32 step at VCTRL and its time constant |
 | `core_push_span_pct` | change of f from VDD − 50 mV to VDD + 50 mV at a fixed VCTRL, 27 C, worst of three VCTRL (drawn core alone) |
 | `jitter_ps` | period jitter, rms, an estimate from `.noise` (below) |
 | `poly_noise_ratio` | noise of a res_high_po resistor over 4kTR; the bench fails below 0.5 |
