@@ -22,12 +22,17 @@ import moltro_model as mm  # noqa: E402
 ROOT = Path(__file__).resolve().parents[1]
 CAL_TEMPS = (-40, 27, 125)
 CURVE_TEMPS = tuple(range(-40, 126, 5))
-# Probe: a transient from PEN's rise, PCLK's period over three cycles from 10 ns, counted over the
-# logic's 4 us window. PCLK's periods agree within 0.01 % from its first cycle (tt, 450 ns runs),
-# and three cycles of the slowest probe, about 46 MHz, end before 100 ns.
-PROBE_RUN = 110e-9
-PROBE_START = 10e-9
+# Probe: the index ring's last stage over its cycles from PEN's rise, divided by the divider's
+# ratio, which PCLK's first period at 27 C checks. Its stages switch in about 25 ps, so the step
+# is 2 ps: against 2 ps, the ring ran 17 % slow at 50 ps, 1.5 % at 10 ps and 0.33 % at 5 ps
+# (ff_hot_highrc, 27 C).
+PROBE_STEP = "2p"
+PROBE_NODE = "xprobe.n30"
+PROBE_DIVIDE = 8
+PROBE_START = 5e-9
 PROBE_CYCLES = 3
+PROBE_RUN = 20e-9
+PROBE_RATIO_RUN = 30e-9
 PROBE_WINDOW = 4e-6
 # Start, stop and step of the sensor's sweep at the default SCODE, and of the other SCODEs' sweeps
 SENSOR_TEMPS = (-40, 125, 27.5)
@@ -421,7 +426,7 @@ def run_core(volts):
 # ----------------------------------------------------------------------------------------------
 
 def run_probe():
-    """The index ring at each calibration temperature: PCLK's frequency from PEN's rise."""
+    """The index ring at each calibration temperature: PCLK's frequency from its ring's."""
     lines = head("index ring (probe) over temperature", conditions=False) + [
         "vvdd vdd 0 {vdd}",
         "* PEN rises through 1 kohm at 2 ns from the operating point, which holds the ring stopped",
@@ -436,15 +441,34 @@ def run_probe():
         ".control",
         "set wr_singlescale",
         "set wr_vecnames",
-        "save pclk",
+        f"save pclk {PROBE_NODE}",
     ]
     outputs = []
     for temp in CAL_TEMPS:
-        lines += [f"option temp = {temp}", f"tran 50p {PROBE_RUN}", f"wrdata probe_{label(temp)}.txt v(pclk)",
-                  "destroy $curplot"]
-        outputs.append(f"probe_{label(temp)}.txt")
+        run = PROBE_RATIO_RUN if temp == 27 else PROBE_RUN
+        lines += [f"option temp = {temp}", f"tran {PROBE_STEP} {run}",
+                  f"wrdata probe_ring_{label(temp)}.txt v({PROBE_NODE})", "destroy $curplot"]
+        outputs.append(f"probe_ring_{label(temp)}.txt")
+        if temp == 27:
+            lines.insert(-1, "wrdata probe_pclk_27.txt v(pclk)")
+            outputs.append("probe_pclk_27.txt")
     run_deck("probe", lines, outputs)
-    return {temp: clock_frequency(WORK / f"probe_{label(temp)}.txt", PROBE_START, PROBE_CYCLES) for temp in CAL_TEMPS}
+    ring = {temp: clock_frequency(WORK / f"probe_ring_{label(temp)}.txt", PROBE_START, PROBE_CYCLES)
+            for temp in CAL_TEMPS}
+
+    # Check the divider's ratio from PCLK's first period
+    try:
+        times, values = measure.read_waveform(WORK / "probe_pclk_27.txt")
+        edges = measure.crossings(times, values, measure.threshold(values), True, 0.0)
+    except measure.MeasureError as error:
+        raise BenchError(f"probe_pclk_27.txt: {error}") from error
+    if len(edges) < 2:
+        raise BenchError(f"PCLK rose {len(edges)} times in {1e9 * PROBE_RATIO_RUN:g} ns at 27 C, need 2")
+    ratio = ring[27] * (edges[1] - edges[0])
+    say(f"probe: ring {ring[27] / 1e6:.2f} MHz at 27 C, {ratio:.3f} ring periods a PCLK period")
+    if abs(ratio / PROBE_DIVIDE - 1) > 0.02:
+        raise BenchError(f"the index ring divides by {ratio:.2f}, not {PROBE_DIVIDE}")
+    return {temp: frequency / PROBE_DIVIDE for temp, frequency in ring.items()}
 
 
 # ----------------------------------------------------------------------------------------------
@@ -544,7 +568,7 @@ def compile_logic():
     return binary
 
 
-def run_logic(binary, table_path, tau_ns, temp, name=None, probe_hz=60.5e6, kick=(5.0, 270.0)):
+def run_logic(binary, table_path, tau_ns, temp, name=None, probe_hz=71.9e6, kick=(5.0, 270.0)):
     """The logic in Icarus on a ring table, with the probe at probe_hz and the DAC's kick (LSB, ns)."""
     log = WORK / f"cal_{name or label(temp)}.log"
     try:

@@ -28,7 +28,7 @@ module moltro_ring_model (
   real   tau_ns = 150.0;
   real   kick_lsb = 8.1;
   real   kick_tau_ns = 273.0;
-  real   probe_hz = 60.5e6;
+  real   probe_hz = 71.9e6;
   real   scale = 1.0;        // multiplies every frequency; testbenches move the target with it
   real   kick_at_step = 0.0; // the string's excursion at the last ICODE step, in codes
   realtime step_time = 0.0;

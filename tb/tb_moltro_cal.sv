@@ -16,10 +16,10 @@ module tb_moltro_cal;
   localparam real ShortSettlePct = 0.5;    // mean settling error in a 1 us window: half a count
   localparam real LongSettlePct  = 0.0625; // in a 4 us window: a quarter count
   localparam real RefclkLostUs = 10.0;     // ERR after REFCLK stops, at most
-  // probe frequencies: probe bench at tt, 27 C, and the same scaled to the ss and ff corners
-  localparam real SlowProbeHz  = 46.5e6;
-  localparam real TypProbeHz   = 60.5e6;
-  localparam real FastProbeHz  = 74.75e6;
+  // probe frequencies at 27 C: model bench at ss_cold, tt and ff_hot_highrc (transistors)
+  localparam real SlowProbeHz  = 54.35e6;
+  localparam real TypProbeHz   = 71.9e6;
+  localparam real FastProbeHz  = 90.7e6;
 
   logic       refclk = 1'b0;
   logic       refclk_on = 1'b1;
