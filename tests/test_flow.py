@@ -1,5 +1,6 @@
 """Flow report reading tests."""
 
+import re
 import sys
 from pathlib import Path
 
@@ -109,3 +110,30 @@ def test_block_figures_missing_fails():
 def test_missing_report_fails(tmp_path):
     with pytest.raises(flow.FlowError):
         flow.read(tmp_path / "5_route_drc.rpt")
+
+
+# Constraints against the logic's ports
+
+def test_constraints_clock_every_clock_port_and_keep_them_apart():
+    sdc = (ROOT / "flow" / "moltro_cal.sdc").read_text().replace("\\\n", " ")
+    rtl = (ROOT / "rtl" / "moltro_cal.sv").read_text()
+    header = rtl[rtl.index("module moltro_cal ("):rtl.index(");")]
+    ports = re.findall(r"(input|output)\s+logic\s+(?:\[[^\]]+\]\s+)?(\w+)", header)
+    clocks = {name for _, name in ports if name.endswith("clk")}
+    assert clocks == {"refclk", "ring_clk", "probe_clk"}
+    created = set(re.findall(r"create_clock -name (\w+) -period [\d.]+ \[get_ports (\w+)\]", sdc))
+    assert {port for _, port in created} == clocks
+    groups = re.search(r"set_clock_groups -asynchronous(.*)", sdc).group(1)
+    assert set(re.findall(r"get_clocks (\w+)", groups)) == {name for name, _ in created}
+    # every other port has its delay against REFCLK
+    timed = " ".join(re.findall(r"set_(?:input|output)_delay .*", sdc))
+    for _, name in ports:
+        if name not in clocks:
+            assert re.search(rf"\b{name}\b", timed), f"{name} has no delay in the constraints"
+
+
+def test_probe_clock_is_above_the_probe():
+    sdc = (ROOT / "flow" / "moltro_cal.sdc").read_text()
+    period = float(re.search(r"create_clock -name probe_clk -period ([\d.]+)", sdc).group(1))
+    # 1.2 times the probe's highest PCLK, 160 MHz
+    assert period == pytest.approx(1e3 / (1.2 * 160), abs=0.01)

@@ -73,37 +73,45 @@ Rows of the specification read `cal_err_pct`, `done_us`, `agree_pct` and `jitter
 
 ## Results
 
-Each figure comes from the model bench in the CI run that the main guide's Results name (`signoff
-run signoff/moltro.toml`, clean clone), with the drawn core extracted and the sensor, DAC and chain
-on their schematics. The model and the logic give the calibration figures, the transistors give
-`agree_pct`, and the jitter is the estimate below.
+Each figure comes from one run of the bench a corner, `signoff sim signoff/moltro.toml model
+--corner C` (tt from `make ring_table`), with the drawn core extracted, the sensor, DAC, chain
+and index ring on their schematics, and the provisional slope table (`rtl/moltro_slope_table.svh`,
+bounds 190, 208, 226, 244, 261, 279, 325). The model and the logic give the calibration figures,
+the transistors give `agree_pct` and the probe's PCLK, and the jitter is the estimate below.
 
-| figure | tt | ss_cold | ff_hot |
-|---|---|---|---|
-| ICODE, SCODE after calibration at −40 / 27 / 125 C | 32, 6 / 31, 6 / 32, 6 | 56, 2 / 54, 2 / 55, 3 | 11, 7 / 11, 7 / 11, 7 |
-| `cal_err_pct` (row 1 %) | 0.41 % | 0.34 % | 0.56 % |
-| `done_us` (row 50 us) | 28.0 | 38.3 | 39.2 |
-| `agree_pct` (row 1 %) | 0.046 % | 0.034 % | 0.032 % |
-| `jitter_ps`, estimate (stretch row 5 ps) | 20.1 | 18.9 | 21.8 |
-| control path, ring stages, estimate | 15.0, 13.4 ps | 12.5, 14.1 ps | 16.9, 13.8 ps |
-| drift after calibration at −40 / 27 / 125 C | 0.26 / 0.43 / 0.53 % | 1.50 / 1.53 / 1.10 % | 0.83 / 0.79 / 0.44 % |
-| error before calibration, worst over −40 to 125 C and at 27 C | 0.67 %, +0.63 % | 21.5 %, −17.9 % | 23.8 %, +21.6 % |
-| VCTRL step time constant | 31.6 ns | 35.1 ns | 28.6 ns |
+| figure | tt | ss_cold | ff_hot | ss_cold_lowrc | ff_hot_highrc |
+|---|---|---|---|---|---|
+| PCLK at −40 / 27 / 125 C, MHz (transistors) | 73.07 / 71.91 / 70.39 | 54.96 / 54.35 / 53.51 | 92.34 / 90.76 / 88.57 | 54.96 / 54.35 / 53.51 | 92.34 / 90.76 / 88.57 |
+| probe count at −40 / 27 / 125 C | 292 / 288 / 282 | 220 / 218 / 214 | 370 / 363 / 354 | 220 / 218 / 214 | 370 / 363 / 354 |
+| SCODE, COARSE | 6, 0 | 2, 1 | 7, 0 | 2, 0 | 7, 1 |
+| ICODE after calibration at −40 / 27 / 125 C | 31 / 31 / 32 | 32 / 30 / 32 | 11 / 12 / 11 | 20 / 18 / 18 | 27 / 27 / 29 |
+| `cal_err_pct` (row 1 %) | 0.57 % | 0.20 % | 0.44 % | 0.58 % | 0.20 % |
+| `done_us` (row 50 us) | 36.5 | 36.5 | 36.5 | 36.5 | 35.6 |
+| drift after calibration at −40 / 27 / 125 C (3 %) | 0.28 / 0.42 / 0.52 % | 1.52 / 1.54 / 1.59 % | 0.84 / 0.79 / 0.45 % | 2.12 / 1.94 / 1.64 % | 1.45 / 1.11 / 1.64 % |
+| drift from 27 C at the least-drift SCODE (its code) | 0.42 % (6) | 1.53 % (2) | 0.79 % (7) | 1.30 % (1) | 1.09 % (7) |
+| `agree_pct` (row 1 %) | 0.043 % | 0.032 % | 0.030 % | 0.045 % | 0.031 % |
+| `jitter_ps`, estimate (stretch row 5 ps) | 20.1 | 19.0 | 21.8 | 22.4 | 17.7 |
+| control path, ring stages, estimate | 15.0, 13.4 ps | 12.6, 14.2 ps | 17.0, 13.7 ps | 16.5, 15.2 ps | 12.8, 12.3 ps |
+| error before calibration, worst over −40 to 125 C and at 27 C | 0.67 %, +0.63 % | 21.5 %, −17.9 % | 23.8 %, +21.6 % | 18.8 %, +15.8 % | 14.9 %, −14.1 % |
+| COARSE step at VCTRL, 27 C | 196.2 mV, 23.97 codes | 196.1 mV, 23.97 codes | 196.2 mV, 23.97 codes | 196.0 mV, 23.99 codes | 196.2 mV, 23.95 codes |
+| VCTRL step time constant; DAC kick, its time constant | 32.3 ns; 8.1 codes, 273 ns | 36.0 ns; 9.1 codes, 267 ns | 29.0 ns; 8.1 codes, 248 ns | 23.6 ns; 9.2 codes, 190 ns | 43.9 ns; 8.5 codes, 336 ns |
+| `offset_whatif_drift_pct` | 0.45 % | 1.53 % | 0.79 % | 1.94 % | 1.13 % |
 
-The model's drift after calibration at 27 C lies within 0.03 % of the transistor drift bench
-(0.46 %, 1.55 %, 0.79 %). The jitter estimate misses the stretch row at every corner. VCTRL
-carries 0.60 to 0.97 mV rms from 1 kHz to 50 MHz, most of it white noise of the chain from 1 to
-10 MHz, and the mirror adds its own at VBP and VBN. The stages' part alone is 13 to 14 ps at
-about 9 uA a stage.
+The probe's count reads the transistor corner, so ss_cold and ss_cold_lowrc count alike and take
+the ss slope, and ff_hot and ff_hot_highrc the ff slope: the design review's case R9 (drift
+5.26 % and 3.59 % with the former table, by ICODE) now reads 2.12 % and 1.64 % at worst. COARSE
+takes the codes back from the ends: ss_cold calibrates at ICODE 30 to 32 at COARSE 1 (54 to 56
+at COARSE 0 before), ff_hot_highrc at 27 to 29 at COARSE 1 (57 before).
 
-`offset_whatif_drift_pct` is the design review's what-if of B3: 20 mV added at VCTRL either way,
-the logic calibrating at 27 C on the shifted model, and the drift at the codes it chose.
+The DAC's kick at VCTRL is larger than at VDAC (the dac_step bench: 5 LSB, 0.27 us), about 8 to
+9 codes at its start, and the ring model carries it into every calibration above.
 
-Each run took 245 to 248 s of wall time and as much CPU in CI, eight runs side by side.
+The bench's wall time in these runs was 281 to 338 s, two runs side by side beside other
+simulations; the index ring's deck takes 37 to 50 s of it at a 2 ps step (below).
 
 The planted fault `tests/faults/dac_d5_swap.patch` swaps the DAC tree's D5 select lines. The
 SAR then stays in the half of the string that D5 high selects, and the bench reports
-`dac_monotonic = 0`. In the CI run's fault pass, `cal_err_pct` reads 20.3 % at ss_cold and
+`dac_monotonic = 0`. In the CI run's fault pass on the logic before the index ring, `cal_err_pct` reads 20.3 % at ss_cold and
 3.84 % at tt, where the calibrations end with ERR high, so the calibration row fails. At ff_hot
 (0.29 %) the taps needed lie in the reachable half and the row still holds there.
 
@@ -125,3 +133,11 @@ an estimate from `.noise` at the operating point, in two parts that add in power
 
 KLU gives wrong `.noise` results, so the bench fails when a noise deck's log does not name the
 Sparse solver.
+
+## Index ring
+
+The probe's 31 stages switch in about 25 ps, so its deck runs at a 2 ps step and reads the
+ring's last stage (`xprobe.n30`) over three periods from 5 ns after PEN rises; PCLK is that
+frequency over the divider's 8, which PCLK's first period at 27 C checks to within 2 %. Against
+the 2 ps step the ring ran 17 % slow at a 50 ps step, 1.5 % at 10 ps and 0.33 % at 5 ps
+(ff_hot_highrc, 27 C), so a count from a 50 ps run reads the wrong slope code.
