@@ -31,8 +31,10 @@ PROBE_NODE = "xprobe.n30"
 PROBE_DIVIDE = 8
 PROBE_START = 5e-9
 PROBE_CYCLES = 3
-PROBE_RUN = 20e-9
-PROBE_RATIO_RUN = 30e-9
+# Three periods of the slowest ring (about 430 MHz, ss_cold at 125 C) end by 15 ns, and PCLK's
+# second rise by 24 ns.
+PROBE_RUN = 17e-9
+PROBE_RATIO_RUN = 27e-9
 PROBE_WINDOW = 4e-6
 # Start, stop and step of the sensor's sweep at the default SCODE, and of the other SCODEs' sweeps
 SENSOR_TEMPS = (-40, 125, 27.5)
