@@ -46,6 +46,9 @@ GRID_MARGIN = 0.03
 GRID_RUN = 200e-9
 GRID_START = 10e-9
 GRID_CYCLES = 5
+# Sized core runs: 8 periods of the 27 C frequency at 80 % of it hold the 5 cycles after 10 ns
+GRID_SIZED_PERIODS = 8
+GRID_SIZED_SHARE = 0.8
 PUSH_STEP = 0.05
 # The step response takes the chain's settling from the 63 % point of a one-code step
 STEP_AT = 1.5e-6
@@ -374,8 +377,52 @@ def grid_volts(sensor, dac, chain):
 
 
 def run_core(volts):
-    """The drawn core on the VCTRL by temperature grid, and its supply runs at 27 C."""
+    """The drawn core on the VCTRL by temperature grid, and its supply runs at 27 C.
+
+    The 27 C row runs first at full length; every other run lasts as many periods of its VCTRL's
+    27 C frequency as GRID_SIZED_PERIODS over GRID_SIZED_SHARE, since the core slows at most
+    17 % from 27 to 125 C and quickens when cold. A run that still ends short runs again at
+    full length.
+    """
     push_volts = [volts[1], volts[len(volts) // 2], volts[-2]]
+    grid = [(f"grid_t{ti}_v{vi}.txt", temp, volt, VDD)
+            for ti, temp in enumerate(GRID_TEMPS) for vi, volt in enumerate(volts)]
+    push = [(f"push_v{vi}_{side}.txt", 27, volt, VDD + sign * PUSH_STEP)
+            for vi, volt in enumerate(push_volts) for side, sign in (("low", -1), ("high", 1))]
+    say(f"core at {len(volts)} VCTRL from {volts[0]:.3f} to {volts[-1]:.3f} V by {len(GRID_TEMPS)} temperatures")
+    room = [run for run in grid if run[1] == 27]
+    run_core_deck("core", [(run, GRID_RUN) for run in room])
+    room_hz = {volt: clock_frequency(WORK / name, GRID_START, GRID_CYCLES) for name, _, volt, _ in room}
+    rest = [run for run in grid + push if run not in room]
+    run_core_deck("core_sized", [(run, min(GRID_RUN, GRID_START + GRID_SIZED_PERIODS / (GRID_SIZED_SHARE * room_hz[run[2]])))
+                                 for run in rest])
+    short = []
+    for run in rest:
+        try:
+            clock_frequency(WORK / run[0], GRID_START, GRID_CYCLES)
+        except BenchError:
+            short.append(run)
+    if short:
+        say(f"{len(short)} core runs ended short: again at {1e9 * GRID_RUN:g} ns")
+        run_core_deck("core_long", [(run, GRID_RUN) for run in short])
+
+    log_hz = []
+    for ti in range(len(GRID_TEMPS)):
+        row = [math.log(clock_frequency(WORK / f"grid_t{ti}_v{vi}.txt", GRID_START, GRID_CYCLES))
+               for vi in range(len(volts))]
+        if any(b <= a for a, b in zip(row, row[1:])):
+            raise BenchError(f"the core's frequency does not rise with VCTRL at {GRID_TEMPS[ti]} C")
+        log_hz.append(row)
+    push = []
+    for vi in range(len(push_volts)):
+        low = clock_frequency(WORK / f"push_v{vi}_low.txt", GRID_START, GRID_CYCLES)
+        high = clock_frequency(WORK / f"push_v{vi}_high.txt", GRID_START, GRID_CYCLES)
+        push.append(math.log(high / low) / (2 * PUSH_STEP))
+    return mm.Core(list(volts), list(GRID_TEMPS), log_hz, VDD, push_volts, push)
+
+
+def run_core_deck(name, runs):
+    """One deck of core runs, each ((file, temperature, VCTRL, supply), stop time)."""
     lines = head("drawn core on a VCTRL and temperature grid", conditions=False) + [
         ".param vcontrol=1.0 vsupply={vdd}",
         "vvdd vdd 0 {vsupply}",
@@ -397,30 +444,11 @@ def run_core(volts):
         "save clk",
     ]
     outputs = []
-    runs = [(f"grid_t{ti}_v{vi}.txt", temp, volt, VDD)
-            for ti, temp in enumerate(GRID_TEMPS) for vi, volt in enumerate(volts)]
-    runs += [(f"push_v{vi}_{side}.txt", 27, volt, VDD + sign * PUSH_STEP)
-             for vi, volt in enumerate(push_volts) for side, sign in (("low", -1), ("high", 1))]
-    for name, temp, volt, supply in runs:
+    for (output, temp, volt, supply), stop in runs:
         lines += [f"alterparam vcontrol = {volt}", f"alterparam vsupply = {supply}", "reset",
-                  f"option temp = {temp}", f"tran 100p {GRID_RUN}", f"wrdata {name} v(clk)", "destroy $curplot"]
-        outputs.append(name)
-    say(f"core at {len(volts)} VCTRL from {volts[0]:.3f} to {volts[-1]:.3f} V by {len(GRID_TEMPS)} temperatures")
-    run_deck("core", lines, outputs)
-
-    log_hz = []
-    for ti in range(len(GRID_TEMPS)):
-        row = [math.log(clock_frequency(WORK / f"grid_t{ti}_v{vi}.txt", GRID_START, GRID_CYCLES))
-               for vi in range(len(volts))]
-        if any(b <= a for a, b in zip(row, row[1:])):
-            raise BenchError(f"the core's frequency does not rise with VCTRL at {GRID_TEMPS[ti]} C")
-        log_hz.append(row)
-    push = []
-    for vi in range(len(push_volts)):
-        low = clock_frequency(WORK / f"push_v{vi}_low.txt", GRID_START, GRID_CYCLES)
-        high = clock_frequency(WORK / f"push_v{vi}_high.txt", GRID_START, GRID_CYCLES)
-        push.append(math.log(high / low) / (2 * PUSH_STEP))
-    return mm.Core(list(volts), list(GRID_TEMPS), log_hz, VDD, push_volts, push)
+                  f"option temp = {temp}", f"tran 100p {stop:.4g}", f"wrdata {output} v(clk)", "destroy $curplot"]
+        outputs.append(output)
+    run_deck(name, lines, outputs)
 
 
 # ----------------------------------------------------------------------------------------------
