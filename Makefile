@@ -3,7 +3,7 @@
 CONFIG := signoff/moltro.toml
 BUILD := build
 PYTHON ?= python3
-CORNERS := tt ss_cold ff_hot
+CORNERS := tt ss_cold ff_hot ss_cold_lowrc ff_hot_highrc
 BLOCK_BENCHES := sensor chain dac dac_temp dac_step switch mirror ring
 DRAWN := sensor mirror ring buffer
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
@@ -16,7 +16,7 @@ all:
 	@echo "make: whole circuit at tt (about 75 s of CPU)"
 	@mkdir -p $(BUILD)
 	signoff sim $(CONFIG) top --corner tt > $(BUILD)/top_tt.log
-	@grep -E '^top tt:' $(BUILD)/top_tt.log | tr ',:' '\n\n' | grep -E '^ *(icode|icode_pass1|icode_pass2|scode|f_mhz|freq_err_pct|step_pct|power_mw)=' | sed 's/^ *//'
+	@grep -E '^top tt:' $(BUILD)/top_tt.log | tr ',:' '\n\n' | grep -E '^ *(icode|icode_pass1|scode|coarse|probe_count|f_mhz|freq_err_pct|step_pct|power_mw)=' | sed 's/^ *//'
 
 test: pytest logic synth layout signoff pending
 
@@ -95,7 +95,7 @@ range_mismatch:
 	    > $(BUILD)/range_mismatch/$$corner.log || exit 1; \
 	  for sample in 1 2 3 4; do \
 	    run=$(BUILD)/range_mismatch/$$corner/spec/top/$${corner}_sample_$$sample; \
-	    codes=$$(grep -E '^(icode|icode_pass1|icode_pass2|scode) = ' $$run/run.log | tr '\n' ' '); \
+	    codes=$$(grep -E '^(icode|icode_pass1|scode|coarse|probe_count) = ' $$run/run.log | tr '\n' ' '); \
 	    test -n "$$codes" || { echo "make: no codes in $$run"; exit 1; }; \
 	    echo "$$corner sample $$sample: $$codes$$(grep -E '^freq_err_pct' $$run/post.log)"; \
 	  done; \
@@ -112,15 +112,15 @@ crossings:
 	  grep -E "^$$bench " $(BUILD)/crossings/$$bench.$$corner.log; \
 	done; done
 
-# Regenerate the slope table and its SystemVerilog copy from the slope bench at each corner,
-# outside CI (about 20 minutes)
+# Regenerate the slope bounds and their SystemVerilog copy from the slope bench at each corner,
+# two corners at a time, outside CI (about 30 minutes)
 slope_table:
 	@mkdir -p $(BUILD)/slope
-	@for corner in $(CORNERS); do \
-	  echo "make: slope bench at $$corner"; \
-	  signoff sim $(CONFIG) slope --corner $$corner > $(BUILD)/slope/slope.$$corner.log || exit 1; \
-	  grep -E "^slope " $(BUILD)/slope/slope.$$corner.log; \
-	done
+	@echo $(CORNERS) | tr ' ' '\n' | xargs -P 2 -I CORNER sh -c \
+	  'echo "make: slope bench at CORNER"; \
+	   signoff sim $(CONFIG) slope --corner CORNER --out $(BUILD)/slope/CORNER > $(BUILD)/slope/slope.CORNER.log \
+	   || { echo "make: slope bench failed at CORNER"; exit 255; }'
+	@for corner in $(CORNERS); do grep -E "^slope " $(BUILD)/slope/slope.$$corner.log || exit 1; done
 	$(PYTHON) model/slope_table.py $(foreach corner,$(CORNERS),$(BUILD)/slope/slope.$(corner).log) -o benches/slope_table.inc \
 	  --sv rtl/moltro_slope_table.svh
 

@@ -38,6 +38,8 @@ set fixed = "$&vctrl27"
 echo "icode = $finalcode"
 echo "icode_pass1 = $code1"
 echo "scode = $finalscode"
+echo "coarse = $coarse"
+echo "probe_count = $probecount"
 echo "vctrl_27 = $fixed"
 
 * Hold the codes and step the temperature

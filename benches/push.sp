@@ -25,6 +25,8 @@ wrdata push_1v80.txt v(clk)
 echo "icode = $finalcode"
 echo "icode_pass1 = $code1"
 echo "scode = $finalscode"
+echo "coarse = $coarse"
+echo "probe_count = $probecount"
 
 * Hold the codes and move the supply
 * 130 ns runs give eight whole cycles after the 10 ns skip down to 75 MHz.

@@ -19,8 +19,9 @@ set target = 1e8
 .include trim.inc
 echo "icode = $finalcode"
 echo "icode_pass1 = $code1"
-echo "icode_pass2 = $code2"
 echo "scode = $finalscode"
+echo "coarse = $coarse"
+echo "probe_count = $probecount"
 echo "power_mw = $power"
 
 * Write the kept clock and its neighbour
@@ -29,10 +30,15 @@ wrdata top_final.txt v(clk)
 setplot $otherplot
 wrdata top_other.txt v(clk)
 
-* Run the ends of the intercept range at the final SCODE, short
+* Run the ends of the range at the final SCODE, short: ICODE 0 with COARSE low, ICODE 63 with
+* COARSE high
 * 120 ns holds four whole cycles after the 10 ns skip down to 45 MHz.
 foreach rangecode 0 63
   alterparam icode = $rangecode
+  alterparam coarse = 0
+  if $rangecode = 63
+    alterparam coarse = 1
+  end
   reset
   tran 100p 120n
   set name = top_range{$rangecode}.txt

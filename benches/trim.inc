@@ -1,15 +1,19 @@
 * moltro calibration, .control lines
 *
-* The calibration logic's sequence on the transistors: pass 1, a SAR on ICODE at the default
-* SCODE; SCODE from the slope table at the pass-1 code; pass 2, the SAR again at that SCODE;
-* then the nearer to target of the two codes that bracket it, each counted over a long window.
+* The calibration logic's sequence on the transistors: a probe trial counts the index ring with
+* PEN high; SCODE is the number of slope bounds at or below that count; a coarse check at
+* ICODE 48 sets COARSE where the clock runs slow there; pass 1, a SAR on ICODE at that SCODE and
+* COARSE; then the nearer to target of the two codes that bracket it, each counted over a long
+* window. PEN stays low in every trial but the first, so the index ring is still.
 * The deck sets $target (Hz), and $trimtemp where the trim runs at another temperature than the
-* corner's, since reset drops an 'option temp'. $trimpass1 stops after pass 1. The trim leaves
-* $code1, $code2, $finalcode, $finalscode, $finalplot, $otherplot, $ffinal, $fother and $power
-* (mW from VDD, VREF and VCM on the final run), with the codes applied by alterparam.
+* corner's, since reset drops an 'option temp'. $trimpass1 stops after pass 1, and $trimscode
+* holds the SCODE instead of the table's. The trim leaves $probecount, $coarse, $code1, $code2
+* (the same code: there is no pass 2), $finalcode, $finalscode, $finalplot, $otherplot, $ffinal,
+* $fother and $power (mW from VDD, VREF and VCM on the final run), with the codes applied by
+* alterparam.
 
 * Keep only what the figures need
-save clk vdd xdut.vctrl vvdd#branch vvref#branch vvcm#branch
+save clk vdd xdut.vctrl xdut.xprobe.ck0 vvdd#branch vvref#branch vvcm#branch
 
 * Set the windows the deck leaves open
 * A trial counts from 10 to 60 ns: two edges, so a frequency, down to 40 MHz, where code 0 at
@@ -30,63 +34,95 @@ if $?longperiods = 0
   set longperiods = 31
 end
 set defaultscode = 6
+set checkcode = 48
 
-* Run pass 1 at the default SCODE, then pass 2 at the table's
-set scode = $defaultscode
+* Count the index ring with PEN high at the start codes
+* PEN rises at 2 ns from a stopped ring, so the ring and its divider start from rest, as after
+* the logic raises PEN. PCLK is the ring's tap divided by 8 (the probe bench prints both), so the
+* trial counts the tap from 5 to 15 ns, four to seven of its periods, and divides by 8: PCLK
+* itself would need 50 ns more. The ring's 30 ps edges need a 5 ps step: at 100 ps it runs 9 %
+* slow, at 5 ps within 0.2 % of a 2 ps step (probe bench, tt).
+alterparam icode = 32
+alterparam scode = $defaultscode
+alterparam coarse = 0
+alterparam pen = 1
+reset
+if $?trimtemp
+  option temp = $trimtemp
+end
+tran 5p 15n
+set countnode = xdut.xprobe.ck0
+set countfrom = 5e-9
+.include edges.inc
+set countnode = clk
+let fpclk = fcount / 8
+let probewindow = floor(fpclk * 4e-6 + 0.5)
+set probecount = "$&probewindow"
+set fprobe = "$&fpclk"
+echo "trim: probe trial: $&edgecount tap edges, PCLK $fprobe Hz, count $probecount in 4 us"
+destroy $curplot
+alterparam pen = 0
+
+* Read SCODE from the slope bounds: the number of bounds at or below the count
+* Read the table where it is used: a destroyed plot would take the vector with it.
+.include slope_table.inc
+let boundsbelow = floor(mean(slope_bounds le $probecount) * length(slope_bounds) + 0.5)
+set scode = "$&boundsbelow"
+if $?trimscode
+  set scode = $trimscode
+end
+alterparam scode = $scode
+
+* Check the clock at ICODE 48 with COARSE low; a slow clock sets COARSE
+set coarse = 0
+alterparam icode = $checkcode
+reset
+if $?trimtemp
+  option temp = $trimtemp
+end
+tran 100p $trialstop
+set countfrom = $trialstart
+.include edges.inc
+set fcheck = "$&fcount"
+if fcount < $target
+  set coarse = 1
+end
+echo "trim: coarse check, scode $scode, icode $checkcode: $&edgecount edges, $fcheck Hz, coarse $coarse"
+destroy $curplot
+alterparam coarse = $coarse
+
+* Run pass 1 at that SCODE and COARSE
 set code = 0
 set accf = 0
-foreach pass 1 2
-  set runpass = 1
-  if $pass = 2
-    * Read the slope table where it is used: a destroyed plot would take the vector with it
-    .include slope_table.inc
-    let tablescode = slope_table[$code1]
-    set scode = "$&tablescode"
-    * Reuse pass 1 when the SCODE is unchanged: the circuit and so every trial are the same
-    if $scode = $defaultscode
-      set runpass = 0
-    end
-    if $?trimpass1
-      set runpass = 0
-    end
+foreach bit 32 16 8 4 2 1
+  let trial = $code + $bit
+  set trialcode = "$&trial"
+  alterparam icode = $trialcode
+  reset
+  if $?trimtemp
+    option temp = $trimtemp
   end
-  if $runpass = 1
-    alterparam scode = $scode
-    set code = 0
-    set accf = 0
-    foreach bit 32 16 8 4 2 1
-      let trial = $code + $bit
-      set trialcode = "$&trial"
-      alterparam icode = $trialcode
-      reset
-      if $?trimtemp
-        option temp = $trimtemp
-      end
-      tran 100p $trialstop
-      set countfrom = $trialstart
-      .include edges.inc
-      set ftrial = "$&fcount"
-      set ntrial = "$&edgecount"
-      echo "trim: pass $pass, scode $scode, icode $trialcode: $ntrial edges, $ftrial Hz"
-      * Move up on a slow code, a dead clock included
-      if fcount < $target
-        set code = $trialcode
-        set accf = $ftrial
-      end
-      destroy $curplot
-    end
+  tran 100p $trialstop
+  set countfrom = $trialstart
+  .include edges.inc
+  set ftrial = "$&fcount"
+  set ntrial = "$&edgecount"
+  echo "trim: pass 1, scode $scode, coarse $coarse, icode $trialcode: $ntrial edges, $ftrial Hz"
+  * Move up on a slow code, a dead clock included
+  if fcount < $target
+    set code = $trialcode
+    set accf = $ftrial
   end
-  if $pass = 1
-    set code1 = $code
-  end
+  destroy $curplot
 end
+set code1 = $code
 set code2 = $code
 set finalscode = $scode
 set finalcode = $code
-echo "trim: pass 1 icode $code1, slope table scode $scode, pass 2 icode $code2"
+echo "trim: probe count $probecount, scode $scode, coarse $coarse, pass 1 icode $code1"
 
 if $?trimpass1 = 0
-  * Bracket the pass-2 code
+  * Bracket the pass-1 code
   let lowcode = $code
   if lowcode > 62
     let lowcode = 62
@@ -146,6 +182,7 @@ if $?trimpass1 = 0
   end
   alterparam icode = $finalcode
   alterparam scode = $finalscode
+  alterparam coarse = $coarse
 
   * Take the power of the final run
   setplot $finalplot

@@ -196,7 +196,8 @@ def measure_top(folder):
         "freq_err_pct": 100 * (final / TARGET_HZ - 1),
         "step_pct": 100 * abs(other / final - 1),
         "duty_pct": duty(times, values, RUN_START),
-        # Short runs over a few cycles: the range's ends, not accurate frequencies
+        # Short runs over a few cycles: the range's ends, ICODE 0 with COARSE low and ICODE 63
+        # with COARSE high, not accurate frequencies
         "range_code0_mhz": _frequency_of(folder, "top_range0.txt", cycles=RANGE_CYCLES) / 1e6,
         "range_code63_mhz": _frequency_of(folder, "top_range63.txt", cycles=RANGE_CYCLES) / 1e6,
     }

@@ -2,20 +2,22 @@
 """moltro slope table writer"""
 
 import argparse
+import itertools
+import math
 import re
 import sys
 from pathlib import Path
 
-CODES = 64
 SLOPE_CODES = 8
-# Mismatch spread of the pass-1 ICODE: 'make ring_mismatch' at tt, 20 samples, gives sigma(f)
-# 3.62 % at 0.94 % a code ('make grid' at tt)
-SIGMA_CODES = 3.9
-SIGMA_SOURCE = "ring bench at tt, 20 samples, 3.62 % at 0.94 % a code"
+BOUNDS = SLOPE_CODES - 1
+# The logic's probe count is 11 bits wide; a bound at the top stands for "never": PCLK stays
+# under 160 MHz, 640 counts in the 4 us window
+COUNT_MAX = 2047
+# Corners whose probe counts lie within this share of each other read as one transistor corner
+# and share one SCODE (percent)
+GROUP_PCT = 1.0
 # Leaves of the drawn core, simulated after extraction where they have a layout
 DRAWN = ("sensor", "mirror", "ring", "buffer")
-# Review finding R3: 3 sigma of ICODE through the table may cost this much drift (percent)
-R3_LIMIT_PCT = 0.4
 
 
 class TableError(Exception):
@@ -38,13 +40,21 @@ def read_corner(path):
                 figures[name] = float(value)
             except ValueError as error:
                 raise TableError(f"{path}: '{pair.strip()}' is not name=number") from error
-        needed = ["icode_pass1", "best_scode"] + [f"drift_s{code}_pct" for code in range(SLOPE_CODES)]
+            if not math.isfinite(figures[name]):
+                raise TableError(f"{path}: '{pair.strip()}' is not a finite number")
+        needed = ["probe_count", "coarse", "icode_pass1", "best_scode"]
+        needed += [f"drift_s{code}_pct" for code in range(SLOPE_CODES)]
         missing = [name for name in needed if name not in figures]
         if missing:
             raise TableError(f"{path}: the slope bench printed no {', '.join(missing)}")
+        count = figures["probe_count"]
+        if count != int(count) or not 0 < count < COUNT_MAX:
+            raise TableError(f"{path}: probe_count {count:g} is no count of a running index ring")
         return {
             "netlist": netlist_of(path, text),
             "corner": found.group(1),
+            "count": int(count),
+            "coarse": int(round(figures["coarse"])),
             "icode": int(round(figures["icode_pass1"])),
             "scode": int(round(figures["best_scode"])),
             "drift": [figures[f"drift_s{code}_pct"] for code in range(SLOPE_CODES)],
@@ -52,45 +62,60 @@ def read_corner(path):
     raise TableError(f"{path}: no line of slope figures")
 
 
-def build_table(points):
-    """SCODE for every ICODE: linear between the corners' pass-1 codes, clamped at the ends."""
+def group_corners(points):
+    """Corners in order of probe count, those within GROUP_PCT of a group's first joined to it."""
     if not points:
         raise TableError("no corners to build from")
-    ordered = sorted(points, key=lambda point: point["icode"])
-    for low, high in zip(ordered, ordered[1:]):
-        if low["icode"] == high["icode"] and low["scode"] != high["scode"]:
-            raise TableError(f"{low['corner']} and {high['corner']} share ICODE {low['icode']} "
-                             f"but need SCODE {low['scode']} and {high['scode']}")
-    table = []
-    for code in range(CODES):
-        if code <= ordered[0]["icode"]:
-            value = ordered[0]["scode"]
-        elif code >= ordered[-1]["icode"]:
-            value = ordered[-1]["scode"]
+    groups = []
+    for point in sorted(points, key=lambda point: (point["count"], point["corner"])):
+        if groups and point["count"] <= groups[-1][0]["count"] * (1 + GROUP_PCT / 100):
+            groups[-1].append(point)
         else:
-            high = next(point for point in ordered if point["icode"] >= code)
-            low = ordered[ordered.index(high) - 1]
-            share = (code - low["icode"]) / (high["icode"] - low["icode"])
-            value = low["scode"] + share * (high["scode"] - low["scode"])
-        table.append(min(SLOPE_CODES - 1, max(0, int(value + 0.5))))
-    return table
+            groups.append([point])
+    return groups
 
 
-def table_slope(points):
-    """Largest change of SCODE per ICODE code between neighbouring corners."""
-    ordered = sorted(points, key=lambda point: point["icode"])
-    slopes = [abs(high["scode"] - low["scode"]) / (high["icode"] - low["icode"])
-              for low, high in zip(ordered, ordered[1:]) if high["icode"] != low["icode"]]
-    return max(slopes, default=0.0)
+def choose_codes(groups):
+    """SCODE of each group, non-decreasing with the count: least worst drift, then least sum."""
+    best = None
+    for codes in itertools.combinations_with_replacement(range(SLOPE_CODES), len(groups)):
+        drifts = [point["drift"][code] for code, group in zip(codes, groups) for point in group]
+        # Prefer, among equals, the codes nearest each group's own best
+        distance = sum(abs(code - min(range(SLOPE_CODES), key=lambda c: max(p["drift"][c] for p in group)))
+                       for code, group in zip(codes, groups))
+        key = (round(max(drifts), 6), round(sum(drifts), 6), distance)
+        if best is None or key < best[0]:
+            best = (key, list(codes))
+    return best[1]
 
 
-def step_cost(point):
-    """Drift added by one SCODE step either side of the corner's best, the larger side."""
-    best, drift = point["scode"], point["drift"]
-    sides = [drift[code] - drift[best] for code in (best - 1, best + 1) if 0 <= code < SLOPE_CODES]
-    if not sides:
-        raise TableError(f"{point['corner']}: no neighbouring SCODE")
-    return max(sides)
+def build_bounds(points):
+    """Seven non-decreasing probe counts: SCODE is the number of them at or below a part's count.
+
+    Each group of corners gets its chosen SCODE; between two groups SCODE follows the count on a
+    straight line, rounded to the nearest code, and it holds its end values beyond them.
+    """
+    groups = group_corners(points)
+    codes = choose_codes(groups)
+    anchors = [(sum(point["count"] for point in group) / len(group), code) for group, code in zip(groups, codes)]
+    bounds = []
+    for level in range(1, SLOPE_CODES):
+        if level <= anchors[0][1]:
+            bounds.append(0)
+        elif level > anchors[-1][1]:
+            bounds.append(COUNT_MAX)
+        else:
+            (low_count, low_code), (high_count, high_code) = next(
+                (low, high) for low, high in zip(anchors, anchors[1:]) if low[1] < level <= high[1])
+            share = (level - 0.5 - low_code) / (high_code - low_code)
+            bounds.append(math.ceil(low_count + share * (high_count - low_count)))
+    assignment = {point["corner"]: code for group, code in zip(groups, codes) for point in group}
+    return bounds, assignment
+
+
+def slope_code(bounds, count):
+    """SCODE for a probe count, as the logic and the decks read the bounds."""
+    return sum(1 for bound in bounds if bound <= count)
 
 
 def netlist_of(path, text):
@@ -105,83 +130,81 @@ def netlist_of(path, text):
     return "the extracted core"
 
 
-def render(points, table, sigma_codes, sources, sigma_source=SIGMA_SOURCE):
-    slope = table_slope(points)
-    cost = max(step_cost(point) for point in points)
-    shift = 3 * sigma_codes * slope * cost
-    verdict = "holds" if shift <= R3_LIMIT_PCT else "does not hold"
+def check_bounds(bounds):
+    if len(bounds) != BOUNDS or any(not 0 <= bound <= COUNT_MAX or bound != int(bound) for bound in bounds):
+        raise TableError(f"the table must hold {BOUNDS} counts from 0 to {COUNT_MAX}")
+    if bounds != sorted(bounds):
+        raise TableError("the bounds must not decrease")
+
+
+def corner_rows(points, bounds, prefix):
+    """One header row a corner: count, codes, its best SCODE and drift, the table's and drift."""
+    lines = [f"{prefix} corner          probe count  COARSE  pass-1 ICODE  best SCODE  drift   table SCODE  drift"]
+    for point in sorted(points, key=lambda point: (point["count"], point["corner"])):
+        chosen = slope_code(bounds, point["count"])
+        lines.append(f"{prefix} {point['corner']:<15} {point['count']:>11} {point['coarse']:>7} {point['icode']:>13} "
+                     f"{point['scode']:>11} {point['drift'][point['scode']]:>5.2f} % {chosen:>12} "
+                     f"{point['drift'][chosen]:>5.2f} %")
+    return lines
+
+
+def render(points, bounds, sources):
+    check_bounds(bounds)
     lines = [
         "* moltro slope table",
         "* Generated by model/slope_table.py from the slope bench's output at " + ", ".join(sources) + ";",
         "* run 'make slope_table' to regenerate it, and edit the generator, not this file.",
-        f"* Figures are from {points[0]['netlist']}.",
+        f"* Figures are from {points[0]['netlist']}; the probe count is the index ring's in the logic's",
+        "* 4 us window at 27 C, and the drift is over -40 to 125 C from the 27 C calibration.",
         "*",
-        "* corner    pass-1 ICODE at 27 C    SCODE of least drift    drift there    one step off",
     ]
-    for point in sorted(points, key=lambda point: point["icode"]):
-        lines.append(f"* {point['corner']:<9} {point['icode']:>12} {point['scode']:>23} "
-                     f"{point['drift'][point['scode']]:>14.2f} % {step_cost(point):>11.2f} %")
+    lines += corner_rows(points, bounds, "*")
     lines += [
         "*",
-        "* Criterion R3 of the design review: 3 sigma of the mismatch shift of ICODE, read through the",
-        f"* table, costs at most {R3_LIMIT_PCT} % of drift.",
-        f"*   slope of the table               {slope:.4f} SCODE per ICODE code (steepest segment)",
-        f"*   drift cost of one SCODE step     {cost:.2f} % (largest of the corners)",
-        f"*   sigma of ICODE from mismatch     {sigma_codes:g} codes ({sigma_source})",
-        f"*   3 sigma through the table        {shift:.2f} % of drift: the criterion {verdict}",
+        "* SCODE is the number of bounds at or below the probe count. Corners whose counts lie within",
+        f"* {GROUP_PCT:g} % share one SCODE, the one of least worst drift; between corners SCODE follows the",
+        f"* count on a straight line. A bound of {COUNT_MAX} is never reached.",
         "",
-        "compose slope_table values " + " ".join(str(value) for value in table),
-    ]
-    return "\n".join(lines) + "\n", shift
-
-
-def render_sv(points, table, sources, logs=()):
-    """The table as a SystemVerilog function for rtl/moltro_cal.sv."""
-    if len(table) != CODES or any(not 0 <= value < SLOPE_CODES for value in table):
-        raise TableError(f"the table must hold {CODES} codes from 0 to {SLOPE_CODES - 1}")
-    lines = [
-        "// moltro slope table",
-        "// Generated by model/slope_table.py from the slope bench's output at " + ", ".join(sources) + ",",
-        f"// figures from {points[0]['netlist']}; run 'make slope_table' to regenerate it, and edit",
-        "// the generator, not this file. benches/slope_table.inc holds the same table.",
-    ]
-    lines += [f"// read from {log}" for log in logs]
-    lines += [
-        "//",
-        "// corner    pass-1 ICODE at 27 C    SCODE of least drift",
-    ]
-    for point in sorted(points, key=lambda point: point["icode"]):
-        lines.append(f"// {point['corner']:<9} {point['icode']:>12} {point['scode']:>23}")
-    lines += [
-        "",
-        "// SCODE for the pass-1 ICODE",
-        "function automatic logic [2:0] slope_code(input logic [5:0] code);",
-        "  case (code)",
-    ]
-    lines += [f"    6'd{code}: slope_code = 3'd{value};" for code, value in enumerate(table)]
-    lines += [
-        "    // only an unknown code reaches the default SCODE",
-        "    default: slope_code = 3'd6;",
-        "  endcase",
-        "endfunction",
+        "compose slope_bounds values " + " ".join(str(bound) for bound in bounds),
     ]
     return "\n".join(lines) + "\n"
 
 
+def render_sv(points, bounds, sources, logs=()):
+    """The bounds as a SystemVerilog function for rtl/moltro_cal.sv."""
+    check_bounds(bounds)
+    lines = [
+        "// moltro slope table",
+        "// Generated by model/slope_table.py from the slope bench's output at " + ", ".join(sources) + ",",
+        f"// figures from {points[0]['netlist']}; run 'make slope_table' to regenerate it, and edit",
+        "// the generator, not this file. benches/slope_table.inc holds the same bounds.",
+    ]
+    lines += [f"// read from {log}" for log in logs]
+    lines += ["//"]
+    lines += corner_rows(points, bounds, "//")
+    lines += [
+        "",
+        "// SCODE from the index ring's count in the 4 us window: the number of bounds at or below it",
+        "function automatic logic [2:0] slope_code(input logic [10:0] count);",
+        "  slope_code = 3'd0;",
+    ]
+    lines += [f"  if (count >= 11'd{bound}) slope_code = 3'd{level};" for level, bound in enumerate(bounds, 1)]
+    lines += ["endfunction"]
+    return "\n".join(lines) + "\n"
+
+
 def main(argv):
-    parser = argparse.ArgumentParser(description="Write the slope table from the slope bench's corner logs.")
+    parser = argparse.ArgumentParser(description="Write the slope bounds from the slope bench's corner logs.")
     parser.add_argument("logs", nargs="+", help="output of 'signoff sim ... slope --corner C', one a corner")
     parser.add_argument("-o", "--output", default="benches/slope_table.inc")
-    parser.add_argument("--sv", help="also write the table as a SystemVerilog include, e.g. rtl/moltro_slope_table.svh")
-    parser.add_argument("--sigma-codes", type=float, default=SIGMA_CODES,
-                        help="mismatch sigma of the pass-1 ICODE, in codes")
+    parser.add_argument("--sv", help="also write the bounds as a SystemVerilog include, e.g. rtl/moltro_slope_table.svh")
     args = parser.parse_args(argv[1:])
     try:
         points = []
         for path in args.logs:
             point = read_corner(path)
-            print(f"slope_table: {point['corner']}: pass-1 ICODE {point['icode']}, SCODE {point['scode']}, "
-                  f"drift {point['drift'][point['scode']]:.2f} %")
+            print(f"slope_table: {point['corner']}: probe count {point['count']}, COARSE {point['coarse']}, "
+                  f"pass-1 ICODE {point['icode']}, SCODE {point['scode']}, drift {point['drift'][point['scode']]:.2f} %")
             points.append(point)
         names = [point["corner"] for point in points]
         if len(set(names)) != len(names):
@@ -189,15 +212,17 @@ def main(argv):
         netlists = {point["netlist"] for point in points}
         if len(netlists) != 1:
             raise TableError("the corners ran on different netlists: " + " and ".join(sorted(netlists)))
-        table = build_table(points)
-        source = SIGMA_SOURCE if args.sigma_codes == SIGMA_CODES else "given"
-        text, shift = render(points, table, args.sigma_codes, names, source)
-        sv_text = render_sv(points, table, names, args.logs) if args.sv else None
+        bounds, assignment = build_bounds(points)
+        text = render(points, bounds, names)
+        sv_text = render_sv(points, bounds, names, args.logs) if args.sv else None
     except TableError as error:
         print(f"slope_table: {error}", file=sys.stderr)
         return 1
+    for point in points:
+        code = assignment[point["corner"]]
+        print(f"slope_table: {point['corner']}: table SCODE {code}, drift {point['drift'][code]:.2f} %")
+    print(f"slope_table: bounds {' '.join(str(bound) for bound in bounds)}")
     Path(args.output).write_text(text)
-    print(f"slope_table: 3 sigma of ICODE through the table costs {shift:.2f} % of drift")
     print(f"slope_table: wrote {args.output}")
     if sv_text is not None:
         Path(args.sv).write_text(sv_text)

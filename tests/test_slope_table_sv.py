@@ -1,4 +1,4 @@
-"""Tests of the slope table's SystemVerilog writer."""
+"""Tests of the slope table's writer: the bounds on the probe count, the deck's and the RTL's copies."""
 
 import re
 import shutil
@@ -13,53 +13,111 @@ sys.path.insert(0, str(ROOT / "model"))
 
 import slope_table  # noqa: E402
 
-# Three corners with a known table: SCODE 1 up to ICODE 10, 5 at 29, 6 from 44
-CORNERS = [
-    ("tt", 29, 5, [4.0, 3.5, 3.0, 2.5, 2.0, 1.5, 2.1, 2.8]),
-    ("ss_cold", 44, 6, [6.0, 5.5, 5.0, 4.5, 4.0, 3.6, 3.4, 3.9]),
-    ("ff_hot", 10, 1, [3.4, 3.0, 3.3, 3.8, 4.3, 4.8, 5.3, 5.8]),
+EXTRACTED = "the extracted core"
+
+
+def vee(best, low=0.5, step=0.6):
+    """Drift against SCODE, least at best, rising by step a code either side."""
+    return [round(low + step * abs(code - best), 3) for code in range(8)]
+
+
+# Three corners with a known answer: SCODE 2 at 210 counts, 6 at 270, 7 at 345
+THREE = [
+    ("ss_cold", 210, 1, 33, 2, vee(2)),
+    ("tt", 270, 0, 31, 6, vee(6)),
+    ("ff_hot", 345, 0, 11, 7, vee(7)),
 ]
+# 2 + 4 (level - 2.5) / 4 ... between 210 and 270: 217.5, 232.5, 247.5, 262.5; 6 to 7 at 307.5
+THREE_BOUNDS = [0, 0, 218, 233, 248, 263, 308]
 
 
-def write_logs(folder):
-    logs = []
-    for corner, icode, scode, drift in CORNERS:
-        pairs = [f"icode_pass1={icode}"] + [f"drift_s{code}_pct={value}" for code, value in enumerate(drift)]
-        pairs += [f"best_scode={scode}", f"best_drift_pct={drift[scode]}"]
-        path = folder / f"slope.{corner}.log"
-        path.write_text(f"slope {corner}: " + ", ".join(pairs) + "\nNot a sign-off.\n")
-        logs.append(str(path))
-    return logs
+def point(corner, count, coarse, icode, scode, drift):
+    return {"netlist": EXTRACTED, "corner": corner, "count": count, "coarse": coarse, "icode": icode,
+            "scode": scode, "drift": drift}
 
 
-def test_sv_holds_every_code(tmp_path):
+def write_log(folder, corner, count, coarse, icode, scode, drift):
+    pairs = [f"probe_count={count}", f"coarse={coarse}", f"icode_pass1={icode}"]
+    pairs += [f"drift_s{code}_pct={value}" for code, value in enumerate(drift)]
+    pairs += [f"best_scode={scode}", f"best_drift_pct={drift[scode]}"]
+    path = folder / f"slope.{corner}.log"
+    path.write_text(f"slope {corner}: " + ", ".join(pairs) + "\nNot a sign-off.\n")
+    return str(path)
+
+
+def write_logs(folder, corners=THREE):
+    return [write_log(folder, *corner) for corner in corners]
+
+
+def run(args):
+    return slope_table.main(["slope_table.py", *args])
+
+
+def test_bounds_known_answer():
+    bounds, assignment = slope_table.build_bounds([point(*corner) for corner in THREE])
+    assert bounds == THREE_BOUNDS
+    assert assignment == {"ss_cold": 2, "tt": 6, "ff_hot": 7}
+    # Each corner reads back its own SCODE; a part between corners gets a code between theirs
+    assert [slope_table.slope_code(bounds, count) for count in (0, 210, 240, 270, 300, 345, 640)] == [2, 2, 4, 6, 6, 7, 7]
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_bounds_do_not_depend_on_the_order(order):
+    bounds, _ = slope_table.build_bounds([point(*corner) for corner in THREE[::order]])
+    assert bounds == THREE_BOUNDS
+
+
+def test_one_count_two_corners_share_the_least_worst_code():
+    # Same transistors, different passives: the best codes 2 and 4 give way to 3, worst 1.1 %
+    corners = [("ss_cold", 210, 1, 33, 2, vee(2)), ("ss_cold_lowrc", 211, 0, 50, 4, vee(4)),
+               ("tt", 270, 0, 31, 6, vee(6))]
+    bounds, assignment = slope_table.build_bounds([point(*corner) for corner in corners])
+    assert assignment == {"ss_cold": 3, "ss_cold_lowrc": 3, "tt": 6}
+    assert slope_table.slope_code(bounds, 210) == slope_table.slope_code(bounds, 211) == 3
+
+
+@pytest.mark.parametrize("codes", [(6, 2), (2, 6)])
+def test_unequal_codes_in_both_orders(codes):
+    # The lower count needing the higher code can't be held by rising bounds: the two share the
+    # code of least worst drift; the other way round each keeps its own
+    low, high = codes
+    bounds, assignment = slope_table.build_bounds([point("a", 200, 0, 30, low, vee(low)),
+                                                   point("b", 300, 0, 30, high, vee(high))])
+    if low < high:
+        assert assignment == {"a": 2, "b": 6}
+        assert bounds == [0, 0, 213, 238, 263, 288, 2047]
+    else:
+        assert assignment["a"] == assignment["b"] == 4
+        assert bounds == [0, 0, 0, 0, 2047, 2047, 2047]
+
+
+def test_writer_end_to_end(tmp_path):
     logs = write_logs(tmp_path)
-    svh = tmp_path / "table.svh"
-    assert slope_table.main(["slope_table.py", *logs, "-o", str(tmp_path / "t.inc"), "--sv", str(svh)]) == 0
-    text = svh.read_text()
-    lines = text.splitlines()
-    assert lines[0] == "// moltro slope table"
+    output, svh = tmp_path / "slope_table.inc", tmp_path / "table.svh"
+    assert run([*logs, "-o", str(output), "--sv", str(svh)]) == 0
+    lines = output.read_text().splitlines()
+    assert lines[0] == "* moltro slope table"
     assert "Generated by model/slope_table.py" in lines[1]
+    assert "Figures are from the extracted core" in lines[3]
+    assert lines[-1] == "compose slope_bounds values " + " ".join(map(str, THREE_BOUNDS))
+    # the header holds each corner's probe count, SCODE and drift
+    assert re.search(r"^\* tt +270 +0 +31 +6 +0\.50 % +6 +0\.50 %$", output.read_text(), re.M)
+    text = svh.read_text()
     assert "edit" in text and "not this file" in text
-    entries = dict(re.findall(r"^ +6'd(\d+): slope_code = 3'd(\d);$", text, re.M))
-    assert len(entries) == 64
-    # 1 + 4 * 10 / 19 = 3.1 at ICODE 20, 5 + 7 / 15 = 5.47 at ICODE 36
-    assert [entries[str(code)] for code in (0, 10, 20, 29, 36, 44, 63)] == ["1", "1", "3", "5", "5", "6", "6"]
-    # the same table as the deck's include
-    values = (tmp_path / "t.inc").read_text().splitlines()[-1].split()[3:]
-    assert values == [entries[str(code)] for code in range(64)]
+    assert "function automatic logic [2:0] slope_code(input logic [10:0] count);" in text
+    found = [int(bound) for bound in re.findall(r"^  if \(count >= 11'd(\d+)\) slope_code = 3'd\d;$", text, re.M)]
+    assert found == THREE_BOUNDS
 
 
 def test_sv_compiles_and_reads_back(tmp_path):
     if shutil.which("iverilog") is None or shutil.which("vvp") is None:
         pytest.fail("iverilog or vvp is not on PATH")
     logs = write_logs(tmp_path)
-    assert slope_table.main(["slope_table.py", *logs, "-o", str(tmp_path / "t.inc"),
-                             "--sv", str(tmp_path / "moltro_slope_table.svh")]) == 0
+    assert run([*logs, "-o", str(tmp_path / "t.inc"), "--sv", str(tmp_path / "moltro_slope_table.svh")]) == 0
     (tmp_path / "probe.sv").write_text(
         "module probe;\n"
         "`include \"moltro_slope_table.svh\"\n"
-        "  initial for (int code = 0; code < 64; code++) $display(\"%0d %0d\", code, slope_code(6'(code)));\n"
+        "  initial for (int count = 0; count < 2048; count++) $display(\"%0d %0d\", count, slope_code(11'(count)));\n"
         "endmodule\n")
     built = subprocess.run(["iverilog", "-g2012", "-Wall", "-I", str(tmp_path), "-o", str(tmp_path / "probe"),
                             str(tmp_path / "probe.sv")], capture_output=True, text=True, timeout=60)
@@ -67,22 +125,83 @@ def test_sv_compiles_and_reads_back(tmp_path):
     ran = subprocess.run(["vvp", "-n", str(tmp_path / "probe")], capture_output=True, text=True, timeout=60)
     assert ran.returncode == 0, ran.stdout + ran.stderr
     read = [int(value) for _, value in re.findall(r"^(\d+) (\d+)$", ran.stdout, re.M)]
-    assert read == slope_table.build_table([
-        {"netlist": "the extracted core", "corner": corner, "icode": icode, "scode": scode, "drift": drift}
-        for corner, icode, scode, drift in CORNERS])
+    assert read == [slope_table.slope_code(THREE_BOUNDS, count) for count in range(2048)]
 
 
-def test_sv_not_written_from_garbled_logs(tmp_path, capsys):
+def test_deck_reads_the_bounds_as_the_logic(tmp_path):
+    # The trim's line on the deck's copy gives the same SCODE as the function
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not on PATH")
     logs = write_logs(tmp_path)
-    Path(logs[0]).write_text("slope tt: icode_pass1=29, best_scode=five\nNot a sign-off.\n")
-    svh = tmp_path / "table.svh"
-    assert slope_table.main(["slope_table.py", *logs, "-o", str(tmp_path / "t.inc"), "--sv", str(svh)]) == 1
-    assert "not name=number" in capsys.readouterr().err
-    assert not svh.exists() and not (tmp_path / "t.inc").exists()
+    assert run([*logs, "-o", str(tmp_path / "slope_table.inc")]) == 0
+    counts = [0, 217, 218, 240, 263, 307, 308, 640]
+    lines = ["* slope bounds read back", "vx x 0 1", ".control", ".include slope_table.inc"]
+    for count in counts:
+        lines += [f"let boundsbelow = floor(mean(slope_bounds le {count}) * length(slope_bounds) + 0.5)",
+                  f"echo \"read {count} $&boundsbelow\""]
+    lines += ["quit", ".endc", ".end"]
+    (tmp_path / "read.sp").write_text("\n".join(lines) + "\n")
+    done = subprocess.run(["ngspice", "-b", "read.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=60)
+    assert done.returncode == 0, done.stdout + done.stderr
+    read = {int(count): int(code) for count, code in re.findall(r"^read (\d+) (\d+)", done.stdout, re.M)}
+    assert read == {count: slope_table.slope_code(THREE_BOUNDS, count) for count in counts}
+    trim = (ROOT / "benches" / "trim.inc").read_text()
+    assert "let boundsbelow = floor(mean(slope_bounds le $probecount) * length(slope_bounds) + 0.5)" in trim
 
 
-@pytest.mark.parametrize("table", [[6] * 63, [6] * 63 + [8], [6] * 63 + [-1]])
-def test_sv_refuses_a_bad_table(table):
-    points = [{"netlist": "the extracted core", "corner": "tt", "icode": 31, "scode": 6, "drift": [1.0] * 8}]
+@pytest.mark.parametrize("text, message", [
+    ("slope tt: probe_count=270, coarse=0, icode_pass1=29, best_scode=5\nNot a sign-off.\n", "printed no drift_s0_pct"),
+    ("slope tt: probe_count=two hundred\nNot a sign-off.\n", "not name=number"),
+    ("slope tt: probe_count=nan\nNot a sign-off.\n", "not a finite number"),
+    ("top tt: f_mhz=100\nNot a sign-off.\n", "no line of slope figures"),
+])
+def test_garbled_logs_fail_and_write_nothing(tmp_path, capsys, text, message):
+    logs = write_logs(tmp_path)
+    Path(logs[1]).write_text(text)
+    output, svh = tmp_path / "t.inc", tmp_path / "t.svh"
+    assert run([*logs, "-o", str(output), "--sv", str(svh)]) == 1
+    assert message in capsys.readouterr().err
+    assert not output.exists() and not svh.exists()
+
+
+@pytest.mark.parametrize("count", ["0", "2047", "270.5"])
+def test_a_dead_or_odd_probe_count_fails(tmp_path, capsys, count):
+    logs = write_logs(tmp_path)
+    Path(logs[1]).write_text(Path(logs[1]).read_text().replace("probe_count=270", f"probe_count={count}"))
+    assert run([*logs, "-o", str(tmp_path / "t.inc")]) == 1
+    assert "no count of a running index ring" in capsys.readouterr().err
+
+
+def test_missing_log_and_twice_a_corner_fail(tmp_path, capsys):
+    logs = write_logs(tmp_path)
+    assert run([*logs, str(tmp_path / "absent.log"), "-o", str(tmp_path / "t.inc")]) == 1
+    assert "no such log" in capsys.readouterr().err
+    assert run([*logs, logs[0], "-o", str(tmp_path / "t.inc")]) == 1
+    assert "appears twice" in capsys.readouterr().err
+    assert not (tmp_path / "t.inc").exists()
+
+
+def test_table_names_the_netlist(tmp_path):
+    log = Path(write_log(tmp_path, *THREE[1]))
+    assert slope_table.read_corner(log)["netlist"] == EXTRACTED
+    log.write_text(log.read_text().replace("Not a sign-off.", "Not a sign-off. Schematic of mirror, ring, dac; runs in x"))
+    assert slope_table.read_corner(log)["netlist"] == "the schematic"
+    log.write_text(log.read_text().replace("Not a sign-off.", "Summary."))
+    with pytest.raises(slope_table.TableError, match="no run summary"):
+        slope_table.read_corner(log)
+
+
+def test_table_refuses_mixed_netlists(tmp_path):
+    logs = write_logs(tmp_path)
+    Path(logs[2]).write_text(Path(logs[2]).read_text().replace(
+        "Not a sign-off.", "Not a sign-off. Schematic of mirror; runs in x"))
+    assert run([*logs, "-o", str(tmp_path / "t.inc")]) == 1
+
+
+@pytest.mark.parametrize("bounds", [[0] * 6, [0] * 6 + [2048], [0] * 6 + [-1], [300, 200, 400, 500, 600, 700, 800]])
+def test_renderers_refuse_bad_bounds(bounds):
+    points = [point(*THREE[1])]
     with pytest.raises(slope_table.TableError):
-        slope_table.render_sv(points, table, ["tt"])
+        slope_table.render_sv(points, bounds, ["tt"])
+    with pytest.raises(slope_table.TableError):
+        slope_table.render(points, bounds, ["tt"])

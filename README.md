@@ -45,7 +45,8 @@ charge per swing fixed, so f/I stays flat over temperature. One DAC code moves f
 | bias | `analog/bias.spice` | res_high_po into an NMOS diode, 5 uA sunk from each op-amp |
 | opamp | `analog/opamp.spice` | two-stage Miller, lvt PMOS input pair, 5 uA bias |
 | dac | `analog/dac.spice` | 64-tap res_high_po string with padding, lvt transmission-gate tree (typed out by `analog/dac_gen.py`) |
-| chain | `analog/chain.spice` | bias, A1 to A3, the tapped slope string with its decoder, A2 and A3 networks |
+| chain | `analog/chain.spice` | bias, A1 to A3, the tapped slope string with its decoder, A2 and A3 networks, the coarse step's switched resistor |
+| probe | `analog/probe.spice` | index ring of 31 minimum stages (an enable NAND and 30 inverters) and a divide-by-8 of kit flops |
 | mirror | `analog/mirror.spice` | local EN buffer, degenerated lvt V→I, supply share, lvt PMOS diode, VBN copy |
 | ring | `analog/ring.spice` | local EN buffer, three current-starved stages with MIM loads, the first a NAND with EN |
 | buffer | `analog/buffer.spice` | two inverters |
@@ -62,7 +63,10 @@ charge per swing fixed, so f/I stays flat over temperature. One DAC code moves f
 | EN | input | high runs the op-amps, mirror and ring; low stops the ring with CLK low. The core buffers it locally, so its level does not set the current |
 | ICODE0..5 | input | intercept code, ICODE5 the MSB; one code is about 8 mV at VCTRL |
 | SCODE0..2 | input | slope code, k = 0.46 + 0.04 SCODE; calibration starts at 6 (k = 0.70, the typical corner's slope), then takes the slope table's code |
+| COARSE | input | high raises VCTRL by 196 mV, 24 codes (1.067 Mohm of res_high_po from A3's summing node to VSS through an lvt switch; chain bench, tt) |
+| PEN | input | high runs the index ring; low stops it and holds its divider in reset with PCLK low |
 | CLK | output | rail-to-rail clock into the divider's flop |
+| PCLK | output | the index ring divided by 8, 54 to 92 MHz over the corners (probe bench) |
 
 ### Ports of the calibration logic
 
@@ -224,7 +228,7 @@ failed is on the pending list `signoff/pending`.
 | `make grid` | the core on a VCTRL by temperature grid at each corner: S, step, tempco, needed slope |
 | `make ring_mismatch` | the ring bench over 20 mismatch samples at each corner |
 | `make range_mismatch` | `top` over 4 mismatch samples at ss_cold and ff_hot, with their codes |
-| `make slope_table` | the slope bench at each corner, then the table's generator for the decks and the RTL (about 20 min) |
+| `make slope_table` | the slope bench at the five corners, two at a time, then the generator of the slope bounds for the decks and the RTL (about 30 min) |
 | `make logic`, `make synth` | the logic's testbenches on the model's table at tt; synthesis of moltro_cal with no latch |
 | `make ring_table` | the model bench at tt, copying its 27 C table to `tests/cases/ring_table_tt.txt` for the logic's testbench |
 | `make flow`, `make flow_picture` | the stock OpenROAD flow of moltro_cal at sky130hd with its timing; render `doc/moltro_cal.png` |
@@ -239,11 +243,14 @@ plots from `signoff sim` folders, and needs matplotlib, which CI does not instal
 ### Calibration in the transistor benches
 
 The whole-circuit benches (`top`, `drift`, `push`, `slope`) calibrate with the logic's sequence
-written in the deck's `.control` block (`benches/trim.inc`): pass 1, a 6-bit SAR on ICODE at
-SCODE 6; SCODE from the slope table at the pass-1 code; pass 2, the SAR again at that SCODE
-(its trials are those of pass 1 where the SCODE is unchanged); then the nearer of the two codes
-that bracket the result. `make cosim` runs the SystemVerilog itself on the transistors, outside
-CI (below).
+written in the deck's `.control` block (`benches/trim.inc`): a probe trial with PEN high counts
+the index ring, and SCODE is the number of slope bounds (`benches/slope_table.inc`) at or below
+its count in a 4 us window; a coarse check at ICODE 48 sets COARSE where the clock runs slow
+there; pass 1, a 6-bit SAR on ICODE at that SCODE and COARSE; then the nearer of the two codes
+that bracket the result. PEN stays low in every other trial. `make cosim` runs the
+SystemVerilog itself on the transistors, outside CI (below).
+The probe trial counts the ring's tap from 5 to 15 ns with a 5 ps step and divides by 8: the
+ring's 30 ps edges run 9 % slow at a 100 ps step, and PCLK itself would need 50 ns more.
 Each trial starts from the operating point, where the ring runs at its final frequency from its
 first cycle, and counts the rising CLK edges from 10 to 60 ns with interpolated times
 (`benches/edges.inc`): two edges, so a frequency, down to 40 MHz, and fewer than two count as
@@ -279,7 +286,7 @@ the model. At DONE the clock lies 0.077 % from its settled frequency.
 
 | bench | does | wall time in CI |
 |---|---|---|
-| top | whole circuit, calibrated at the corner's temperature; range runs at codes 0 and 63 | 84 to 124 s a run |
+| top | whole circuit, calibrated at the corner's temperature; range runs at ICODE 0 with COARSE low and ICODE 63 with COARSE high | 84 to 124 s a run |
 | drift | calibrated at 27 C, codes held from −40 to 125 C, a fixed-VCTRL core beside it | 100 to 152 s a run, samples included |
 | push | calibrated at 1.8 V, codes held at 1.75 and 1.85 V, and EN held at 1.70 V | 86 to 117 s a run |
 | startup | forced codes, supply ramp from zero, f 2 us after the ramp against a run from the operating point; one run each at −40 and 125 C, both at a 200 ps step | 87 to 165 s a run |
@@ -288,7 +295,8 @@ the model. At DONE the clock lies 0.077 % from its settled frequency.
 | logic | command, no corners: the logic's self-checking testbench on the model's table at tt, and the reset test (`tb/logic_bench.py`) | 5 s |
 | flow | command, no corners: the stock OpenROAD flow at sky130hd and the timing at the slow and fast corners (`flow/flow.py`) | 193 s |
 | cosim | the whole circuit at tt with moltro_cal in Icarus through d_cosim: the code trace, DONE time, codes, and f at DONE and settled (`make cosim`, `model/cosim_post.py`) | 2643 s of analysis, outside CI |
-| slope | pass 1 at 27 C, then every SCODE held over −40 to 125 C (`make slope_table`) | about 8 min a corner, outside CI |
+| slope | probe trial, coarse check and pass 1 at 27 C and SCODE 6, then every SCODE held over −40 to 125 C (`make slope_table`) | outside CI |
+| probe | the index ring alone, loaded as in the top: PCLK's frequency and 4 us count at −40, 27 and 125 C | outside CI |
 | grid | the core on 9 VCTRL values by 6 temperatures (`make grid`) | about 75 s, outside CI |
 | ring | the core at the tt working point (VCTRL 1.015 V): f, S, tempco, pushing, duty, currents | outside CI |
 | mirror | V→I saturation margin at VCTRL = 1.35 V, current at the working point (schematic only) | outside CI |
