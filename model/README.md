@@ -13,7 +13,10 @@ architecture names them, so each error of the control equation can be traced to 
 | `core` | ln f on a VCTRL by temperature grid, cubic along VCTRL, then cubic across temperature, plus d ln f / d VDD | drawn core, 11 VCTRL by −40, −10, 27, 60, 95, 125 C at the corner's supply, and ±50 mV at 27 C |
 
 The grid's VCTRL span is the model's own span over every code set, both ranges, at −40, 27 and
-125 C, with 30 mV to spare, so the table never extrapolates. A straight line would hide the curvature that
+125 C, with 30 mV to spare, so the table never extrapolates. The 27 C row runs 200 ns; every other
+run lasts 8 periods of its VCTRL's 27 C frequency at 80 % of it, enough for the 5 cycles after
+10 ns that it measures, and a run that still ends short runs again at 200 ns. The sized runs
+read within 0.008 % of 200 ns runs (tt). A straight line would hide the curvature that
 sets the residual drift, which is why ln f is interpolated rather than fitted.
 
 ## Running the bench
@@ -75,8 +78,10 @@ Rows of the specification read `cal_err_pct`, `done_us`, `agree_pct` and `jitter
 
 Each figure comes from one run of the bench a corner, `signoff sim signoff/moltro.toml model
 --corner C` (tt from `make ring_table`), with the drawn core extracted, the sensor, DAC, chain
-and index ring on their schematics, and the provisional slope table (`rtl/moltro_slope_table.svh`,
-bounds 190, 208, 226, 244, 261, 279, 325). The model and the logic give the calibration figures,
+and index ring on their schematics. The runs at ss_cold_lowrc and ff_hot_highrc took the slope
+bounds 190, 208, 226, 244, 261, 279, 325, the others the generated ones (`make slope_table`: 0,
+0, 226, 244, 261, 279, 325), which give the same SCODE for every count from 208 up, and the
+counts here run from 214 to 370. The model and the logic give the calibration figures,
 the transistors give `agree_pct` and the probe's PCLK, and the jitter is the estimate below.
 
 | figure | tt | ss_cold | ff_hot | ss_cold_lowrc | ff_hot_highrc |
@@ -87,9 +92,9 @@ the transistors give `agree_pct` and the probe's PCLK, and the jitter is the est
 | ICODE after calibration at −40 / 27 / 125 C | 31 / 31 / 32 | 32 / 30 / 32 | 11 / 12 / 11 | 20 / 18 / 18 | 27 / 27 / 29 |
 | `cal_err_pct` (row 1 %) | 0.57 % | 0.20 % | 0.44 % | 0.58 % | 0.20 % |
 | `done_us` (row 50 us) | 36.5 | 36.5 | 36.5 | 36.5 | 35.6 |
-| drift after calibration at −40 / 27 / 125 C (3 %) | 0.28 / 0.42 / 0.52 % | 1.52 / 1.54 / 1.59 % | 0.84 / 0.79 / 0.45 % | 2.12 / 1.94 / 1.64 % | 1.45 / 1.11 / 1.64 % |
+| drift after calibration at −40 / 27 / 125 C (3 %) | 0.28 / 0.42 / 0.52 % | 1.52 / 1.54 / 1.59 % | 0.84 / 0.79 / 0.45 % | 2.12 / 1.94 / 1.64 % | 1.45 / 1.11 / 1.63 % |
 | drift from 27 C at the least-drift SCODE (its code) | 0.42 % (6) | 1.53 % (2) | 0.79 % (7) | 1.30 % (1) | 1.09 % (7) |
-| `agree_pct` (row 1 %) | 0.043 % | 0.032 % | 0.030 % | 0.045 % | 0.031 % |
+| `agree_pct` (row 1 %) | 0.044 % | 0.031 % | 0.030 % | 0.043 % | 0.032 % |
 | `jitter_ps`, estimate (stretch row 5 ps) | 20.1 | 19.0 | 21.8 | 22.4 | 17.7 |
 | control path, ring stages, estimate | 15.0, 13.4 ps | 12.6, 14.2 ps | 17.0, 13.7 ps | 16.5, 15.2 ps | 12.8, 12.3 ps |
 | error before calibration, worst over −40 to 125 C and at 27 C | 0.67 %, +0.63 % | 21.5 %, −17.9 % | 23.8 %, +21.6 % | 18.8 %, +15.8 % | 14.9 %, −14.1 % |
@@ -106,8 +111,11 @@ at COARSE 0 before), ff_hot_highrc at 27 to 29 at COARSE 1 (57 before).
 The DAC's kick at VCTRL is larger than at VDAC (the dac_step bench: 5 LSB, 0.27 us), about 8 to
 9 codes at its start, and the ring model carries it into every calibration above.
 
-The bench's wall time in these runs was 281 to 338 s, two runs side by side beside other
-simulations; the index ring's deck takes 37 to 50 s of it at a 2 ps step (below).
+The bench's wall time in these runs was 275 to 293 s, two runs side by side beside other
+simulations. The index ring's deck takes 35 to 38 s at a 2 ps step (below), and the whole
+circuit at the three codes about 25 s more than before, since the top now holds the index ring.
+The sized core runs give back 25 to 30 s. Side by side at tt, the bench before the index ring took
+207 s and this one, before the sized core runs, 275 s.
 
 The planted fault `tests/faults/dac_d5_swap.patch` swaps the DAC tree's D5 select lines. The
 SAR then stays in the half of the string that D5 high selects, and the bench reports
