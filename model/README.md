@@ -111,7 +111,7 @@ at COARSE 0 before), ff_hot_highrc at 27 to 29 at COARSE 1 (57 before).
 The DAC's kick at VCTRL is larger than at VDAC (the dac_step bench: 5 LSB, 0.27 us), about 8 to
 9 codes at its start, and the ring model carries it into every calibration above.
 
-The bench's wall time in these runs was 275 to 293 s, two runs side by side beside other
+The bench's wall time in these runs was 270 to 293 s, two runs side by side beside other
 simulations. The index ring's deck takes 35 to 38 s at a 2 ps step (below), and the whole
 circuit at the three codes about 25 s more than before, since the top now holds the index ring.
 The sized core runs give back 25 to 30 s. Side by side at tt, the bench before the index ring took
