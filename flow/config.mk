@@ -19,7 +19,7 @@ export SDC_FILE = $(FLOW_DIR)/moltro_cal.sdc
 # is ss at 100 C and 1.60 V, 150 mV below the floor. At 1.8 V the tt views move the worst path by
 # only 0.03 ns from 25 to 100 C. The cold end at the floor is faster: ss at -40 C and 1.76 V
 # leaves 1.61 ns of setup slack where this corner left 0.56 ns (timing.tcl on the routed block
-# before the index count; 0.257 ns with it, make flow).
+# before the index count; 0.432 ns with it, make flow).
 # The fast corner, ff at -40 C and 1.95 V, is the fastest view, 100 mV above the 1.85 V ceiling,
 # and bounds hold, since ff at 100 C leaves more hold slack.
 LIBERTY_DIR = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
