@@ -114,8 +114,8 @@ The DAC's kick at VCTRL is larger than at VDAC (the dac_step bench: 5 LSB, 0.27 
 The bench's wall time in these runs was 270 to 293 s, two runs side by side beside other
 simulations. The index ring's deck takes 35 to 38 s at a 2 ps step (below), and the whole
 circuit at the three codes about 25 s more than before, since the top now holds the index ring.
-The sized core runs give back 25 to 30 s. Side by side at tt, the bench before the index ring took
-207 s and this one, before the sized core runs, 275 s.
+The sized core runs give back 25 to 40 s. Side by side at tt, the bench before the index ring took
+236 s and this one 281 s: 39 s of index ring, 33 s more of whole circuit, 32 s less of core.
 
 The planted fault `tests/faults/dac_d5_swap.patch` swaps the DAC tree's D5 select lines. The
 SAR then stays in the half of the string that D5 high selects, and the bench reports
