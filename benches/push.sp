@@ -7,7 +7,7 @@
 .include ../analog/chain.spice
 .include ../analog/moltro.spice
 
-xdut vdd 0 vref vcm en icode0 icode1 icode2 icode3 icode4 icode5 scode0 scode1 scode2 clk moltro
+xdut vdd 0 vref vcm en icode0 icode1 icode2 icode3 icode4 icode5 scode0 scode1 scode2 coarse pen clk pclk moltro
 
 * Start the ring from one stage held low: the operating point alone leaves it metastable.
 * An EN pulse would do the same but upsets the chain for 600 ns.
@@ -25,6 +25,8 @@ wrdata push_1v80.txt v(clk)
 echo "icode = $finalcode"
 echo "icode_pass1 = $code1"
 echo "scode = $finalscode"
+echo "coarse = $coarse"
+echo "probe_count = $probecount"
 
 * Hold the codes and move the supply
 * 130 ns runs give eight whole cycles after the 10 ns skip down to 75 MHz.

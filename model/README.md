@@ -1,18 +1,22 @@
 # moltro model of errors and noise
 
-The model predicts the clock's frequency for any slope code, intercept code, temperature and
-supply from the blocks' own simulations at one corner. It composes the blocks as the
+The model predicts the clock's frequency for any range bit, slope code, intercept code,
+temperature and supply from the blocks' own simulations at one corner. It composes the blocks as the
 architecture names them, so each error of the control equation can be traced to its block.
 
 | function in `moltro_model.py` | what it holds | from |
 |---|---|---|
 | `sensor` | VS = VS0 + a1 (T − 27) + a2 (T − 27)² | sensor loaded by the chain at SCODE 6, 7 temperatures from −40 to 125 C |
 | `dac` | VDAC at each of the 64 codes, quadratic in temperature | DAC loaded by A2's input network and op-amp, at −40, 27 and 125 C |
-| `chain` | VCTRL = VDAC + (g − 1)(VDAC − VCM) + k(SCODE)(VS − VCM) + Voff(SCODE) | sensor, DAC and chain as in the top, over temperature at each SCODE, and ICODE 0 and 63 at 27 C |
+| `chain` | VCTRL = VDAC + (g − 1)(VDAC − VCM) + k(SCODE)(VS − VCM) + Voff(SCODE) + COARSE·Vc(T) | sensor, DAC and chain as in the top, over temperature at each SCODE, at COARSE 1 and SCODE 6 over temperature, and ICODE 0 and 63 at 27 C |
+| `coarse_step` | Vc, the VCTRL step of COARSE 1, quadratic in temperature | the COARSE 1 sweep less the SCODE 6 sweep, 7 temperatures from −40 to 125 C |
 | `core` | ln f on a VCTRL by temperature grid, cubic along VCTRL, then cubic across temperature, plus d ln f / d VDD | drawn core, 11 VCTRL by −40, −10, 27, 60, 95, 125 C at the corner's supply, and ±50 mV at 27 C |
 
-The grid's VCTRL span is the model's own span over every code pair at −40, 27 and 125 C, with
-30 mV to spare, so the table never extrapolates. A straight line would hide the curvature that
+The grid's VCTRL span is the model's own span over every code set, both ranges, at −40, 27 and
+125 C, with 30 mV to spare, so the table never extrapolates. The 27 C row runs 200 ns; every other
+run lasts 8 periods of its VCTRL's 27 C frequency at 80 % of it, enough for the 5 cycles after
+10 ns that it measures, and a run that still ends short runs again at 200 ns. The sized runs
+read within 0.008 % of 200 ns runs (tt). A straight line would hide the curvature that
 sets the residual drift, which is why ln f is interpolated rather than fitted.
 
 ## Running the bench
@@ -25,12 +29,17 @@ signoff sim signoff/moltro.toml model --corner tt --out build/model_tt
 ```
 
 The bench writes its decks into its run folder, includes the corner's models and cells, and runs
-each deck in ngspice on one thread. After the block runs it writes the model's frequency for all
-512 code pairs at −40, 27 and 125 C as ring tables (`ring_table_m40.txt` and so on) and runs the
-real `rtl/moltro_cal.sv` on them in Icarus (`tb/tb_cal_model.sv` around `tb/ring_model.sv`,
-REFCLK 10 MHz, a 200 us limit). The ring model's lag is the time constant of VCTRL after a
-one-code step. The whole circuit then runs on transistors at each temperature's calibrated
-codes, and the bench ends with the jitter estimate. Any failed simulation, unread output or
+each deck in ngspice on one thread. It runs the index ring (`probe`) at −40, 27 and 125 C,
+loaded as in the top, and takes PCLK's frequency from three periods after PEN rises. After the
+block runs it writes the model's frequency for all 1024 code sets (COARSE, SCODE, ICODE) at −40,
+27 and 125 C as ring tables (`ring_table_m40.txt` and so on) and runs the real
+`rtl/moltro_cal.sv` on them in Icarus (`tb/tb_cal_model.sv` around `tb/ring_model.sv`, REFCLK
+10 MHz, a 200 us limit), with the probe at its PCLK frequency of that temperature. The ring
+model's lag is the time constant of VCTRL after a one-code step (its 63 % point), and the DAC's
+kick rides on it: the excess of VCTRL over its final level 0.3 and 0.6 us after a 31 to 32 step
+gives the kick's size in codes and its time constant, and the ring model scales the kick by the
+bits that a step's carry moves. The whole circuit then runs on transistors at each
+temperature's calibrated codes, PEN low, and the bench ends with the jitter estimate. Any failed simulation, unread output or
 missing line ends the bench with a non-zero exit.
 
 `make ring_table` runs the bench at tt and copies its 27 C table to
@@ -52,11 +61,14 @@ Rows of the specification read `cal_err_pct`, `done_us`, `agree_pct` and `jitter
 | `cal_err_pct` | worst \|f/100 MHz − 1\| at the logic's final codes over −40, 27 and 125 C, by the model |
 | `done_us` | latest DONE after reset release over the three calibrations; the 200 us limit if DONE never rose, which a log line states |
 | `cal_done_all`, `cal_err_flag_any` | 1 when DONE rose in all three, and when ERR was high in any |
-| `icode_T`, `scode_T`, `cal_err_T_pct` | each calibration's codes and error (m40 stands for −40) |
+| `icode_T`, `scode_T`, `coarse_T`, `cal_err_T_pct` | each calibration's codes and error (m40 stands for −40) |
+| `probe_T_mhz`, `probe_count_T` | the index ring's PCLK at T (transistors), and the count the logic took from it |
 | `drift_cal_T_pct` | worst departure over −40 to 125 C from f at the calibration temperature, codes held |
 | `before_err_pct`, `before_err_27_pct` | error at ICODE 32, SCODE 6: worst over −40 to 125 C, and at 27 C |
 | `agree_pct` | worst \|f_model / f_transistor − 1\| at the three temperatures, 30 cycles by interpolated crossings |
-| `chain_model_resid_mv` | worst difference between the model's VCTRL and the chain runs |
+| `chain_model_resid_mv` | worst difference between the model's VCTRL and the chain runs, COARSE 1 included |
+| `chain_coarse_mv`, `chain_coarse_codes`, `chain_coarse_span_mv` | VCTRL step of COARSE 1 at 27 C, in volts and in DAC codes, and its spread over −40 to 125 C |
+| `chain_tau_ns`, `dac_kick_lsb`, `dac_kick_tau_ns` | the ring model's lag, and the DAC's kick after a 31 to 32 step at VCTRL and its time constant |
 | `core_push_span_pct` | change of f from VDD − 50 mV to VDD + 50 mV at a fixed VCTRL, 27 C, worst of three VCTRL (drawn core alone) |
 | `jitter_ps` | period jitter, rms, an estimate from `.noise` (below) |
 | `poly_noise_ratio` | noise of a res_high_po resistor over 4kTR; the bench fails below 0.5 |
@@ -64,37 +76,50 @@ Rows of the specification read `cal_err_pct`, `done_us`, `agree_pct` and `jitter
 
 ## Results
 
-Each figure comes from the model bench in the CI run that the main guide's Results name (`signoff
-run signoff/moltro.toml`, clean clone), with the drawn core extracted and the sensor, DAC and chain
-on their schematics. The model and the logic give the calibration figures, the transistors give
-`agree_pct`, and the jitter is the estimate below.
+Each figure comes from one run of the bench a corner, `signoff sim signoff/moltro.toml model
+--corner C` (tt from `make ring_table`), with the drawn core extracted, the sensor, DAC, chain
+and index ring on their schematics. The runs at ss_cold_lowrc and ff_hot_highrc took the slope
+bounds 190, 208, 226, 244, 261, 279, 325, the others the generated ones (`make slope_table`: 0,
+0, 226, 244, 261, 279, 325), which give the same SCODE for every count from 208 up, and the
+counts here run from 214 to 370. The model and the logic give the calibration figures,
+the transistors give `agree_pct` and the probe's PCLK, and the jitter is the estimate below.
 
-| figure | tt | ss_cold | ff_hot |
-|---|---|---|---|
-| ICODE, SCODE after calibration at −40 / 27 / 125 C | 32, 6 / 31, 6 / 32, 6 | 56, 2 / 54, 2 / 55, 3 | 11, 7 / 11, 7 / 11, 7 |
-| `cal_err_pct` (row 1 %) | 0.41 % | 0.34 % | 0.56 % |
-| `done_us` (row 50 us) | 28.0 | 38.3 | 39.2 |
-| `agree_pct` (row 1 %) | 0.046 % | 0.034 % | 0.032 % |
-| `jitter_ps`, estimate (stretch row 5 ps) | 20.1 | 18.9 | 21.8 |
-| control path, ring stages, estimate | 15.0, 13.4 ps | 12.5, 14.1 ps | 16.9, 13.8 ps |
-| drift after calibration at −40 / 27 / 125 C | 0.26 / 0.43 / 0.53 % | 1.50 / 1.53 / 1.10 % | 0.83 / 0.79 / 0.44 % |
-| error before calibration, worst over −40 to 125 C and at 27 C | 0.67 %, +0.63 % | 21.5 %, −17.9 % | 23.8 %, +21.6 % |
-| VCTRL step time constant | 31.6 ns | 35.1 ns | 28.6 ns |
+| figure | tt | ss_cold | ff_hot | ss_cold_lowrc | ff_hot_highrc |
+|---|---|---|---|---|---|
+| PCLK at −40 / 27 / 125 C, MHz (transistors) | 73.07 / 71.91 / 70.39 | 54.96 / 54.35 / 53.51 | 92.34 / 90.76 / 88.57 | 54.96 / 54.35 / 53.51 | 92.34 / 90.76 / 88.57 |
+| probe count at −40 / 27 / 125 C | 292 / 288 / 282 | 220 / 218 / 214 | 370 / 363 / 354 | 220 / 218 / 214 | 370 / 363 / 354 |
+| SCODE, COARSE | 6, 0 | 2, 1 | 7, 0 | 2, 0 | 7, 1 |
+| ICODE after calibration at −40 / 27 / 125 C | 31 / 31 / 32 | 32 / 30 / 32 | 11 / 12 / 11 | 20 / 18 / 18 | 27 / 27 / 29 |
+| `cal_err_pct` (row 1 %) | 0.57 % | 0.20 % | 0.44 % | 0.58 % | 0.20 % |
+| `done_us` (row 50 us) | 36.5 | 36.5 | 36.5 | 36.5 | 35.6 |
+| drift after calibration at −40 / 27 / 125 C (3 %) | 0.28 / 0.42 / 0.52 % | 1.52 / 1.54 / 1.59 % | 0.84 / 0.79 / 0.45 % | 2.12 / 1.94 / 1.64 % | 1.45 / 1.11 / 1.63 % |
+| drift from 27 C at the least-drift SCODE (its code) | 0.42 % (6) | 1.53 % (2) | 0.79 % (7) | 1.30 % (1) | 1.09 % (7) |
+| `agree_pct` (row 1 %) | 0.044 % | 0.031 % | 0.030 % | 0.043 % | 0.032 % |
+| `jitter_ps`, estimate (stretch row 5 ps) | 20.1 | 19.0 | 21.8 | 22.4 | 17.7 |
+| control path, ring stages, estimate | 15.0, 13.4 ps | 12.6, 14.2 ps | 17.0, 13.7 ps | 16.5, 15.2 ps | 12.8, 12.3 ps |
+| error before calibration, worst over −40 to 125 C and at 27 C | 0.67 %, +0.63 % | 21.5 %, −17.9 % | 23.8 %, +21.6 % | 18.8 %, +15.8 % | 14.9 %, −14.1 % |
+| COARSE step at VCTRL, 27 C | 196.2 mV, 23.97 codes | 196.1 mV, 23.97 codes | 196.2 mV, 23.97 codes | 196.0 mV, 23.99 codes | 196.2 mV, 23.95 codes |
+| VCTRL step time constant; DAC kick, its time constant | 32.3 ns; 8.1 codes, 273 ns | 36.0 ns; 9.1 codes, 267 ns | 29.0 ns; 8.1 codes, 248 ns | 23.6 ns; 9.2 codes, 190 ns | 43.9 ns; 8.5 codes, 336 ns |
+| `offset_whatif_drift_pct` | 0.45 % | 1.53 % | 0.79 % | 1.94 % | 1.13 % |
 
-The model's drift after calibration at 27 C lies within 0.03 % of the transistor drift bench
-(0.46 %, 1.55 %, 0.79 %). The jitter estimate misses the stretch row at every corner. VCTRL
-carries 0.60 to 0.97 mV rms from 1 kHz to 50 MHz, most of it white noise of the chain from 1 to
-10 MHz, and the mirror adds its own at VBP and VBN. The stages' part alone is 13 to 14 ps at
-about 9 uA a stage.
+The probe's count reads the transistor corner, so ss_cold and ss_cold_lowrc count alike and take
+the ss slope, and ff_hot and ff_hot_highrc the ff slope: the design review's case R9 (drift
+5.26 % and 3.59 % with the former table, by ICODE) now reads 2.12 % and 1.64 % at worst. COARSE
+takes the codes back from the ends: ss_cold calibrates at ICODE 30 to 32 at COARSE 1 (54 to 56
+at COARSE 0 before), ff_hot_highrc at 27 to 29 at COARSE 1 (57 before).
 
-`offset_whatif_drift_pct` is the design review's what-if of B3: 20 mV added at VCTRL either way,
-the logic calibrating at 27 C on the shifted model, and the drift at the codes it chose.
+The DAC's kick at VCTRL is larger than at VDAC (the dac_step bench: 5 LSB, 0.27 us), about 8 to
+9 codes at its start, and the ring model carries it into every calibration above.
 
-Each run took 245 to 248 s of wall time and as much CPU in CI, eight runs side by side.
+The bench's wall time in these runs was 270 to 293 s, two runs side by side beside other
+simulations. The index ring's deck takes 35 to 38 s at a 2 ps step (below), and the whole
+circuit at the three codes about 25 s more than before, since the top now holds the index ring.
+The sized core runs give back 25 to 40 s. Side by side at tt, the bench before the index ring took
+236 s and this one 281 s: 39 s of index ring, 33 s more of whole circuit, 32 s less of core.
 
 The planted fault `tests/faults/dac_d5_swap.patch` swaps the DAC tree's D5 select lines. The
 SAR then stays in the half of the string that D5 high selects, and the bench reports
-`dac_monotonic = 0`. In the CI run's fault pass, `cal_err_pct` reads 20.3 % at ss_cold and
+`dac_monotonic = 0`. In the CI run's fault pass on the logic before the index ring, `cal_err_pct` reads 20.3 % at ss_cold and
 3.84 % at tt, where the calibrations end with ERR high, so the calibration row fails. At ff_hot
 (0.29 %) the taps needed lie in the reachable half and the row still holds there.
 
@@ -116,3 +141,11 @@ an estimate from `.noise` at the operating point, in two parts that add in power
 
 KLU gives wrong `.noise` results, so the bench fails when a noise deck's log does not name the
 Sparse solver.
+
+## Index ring
+
+The probe's 31 stages switch in about 25 ps, so its deck runs at a 2 ps step and reads the
+ring's last stage (`xprobe.n30`) over three periods from 5 ns after PEN rises; PCLK is that
+frequency over the divider's 8, which PCLK's first period at 27 C checks to within 2 %. Against
+the 2 ps step the ring ran 17 % slow at a 50 ps step, 1.5 % at 10 ps and 0.33 % at 5 ps
+(ff_hot_highrc, 27 C), so a count from a 50 ps run reads the wrong slope code.
