@@ -98,6 +98,15 @@ from exploratory runs of those versions, which were not kept.
   560 ns.
 - **A `save` inside the drift loop dropped CLK** from the saved vectors. Fix: the loop saves both
   clocks.
+- **The index ring ran 9 to 16 % slow in the benches.** At a 100 ps or 50 ps step the ring of 31
+  minimum stages ran at 524 or 484 MHz against 574 MHz at 5 ps and 575 MHz at 2 ps (probe bench,
+  tt, 27 C), and the error did not shrink steadily with the step: ngspice's step control lets
+  steps pass over its 30 ps edges. Fix: the probe bench and the trim's probe trial take a 5 ps
+  step, and the trial counts the ring's tap from 5 to 15 ns and divides by 8, since PCLK itself
+  would need 50 ns more of that step.
+- **The PCLK load floated in decks without the index ring** (pm), the operating point failed and
+  the bench ran past its 5 minutes. Fix: such decks hold PCLK low through a resistor, as they
+  hold CLK.
 - **The fixed-VCTRL reference core ran 7 % faster than the circuit's own core**, because it lacked
   the wire estimates. Fix: the drawn core is one subcircuit (`moltro_core`) used by both.
 - **The first slope ladder (k = 0.55 to 1.45) over-compensated**: drift at tt was 6.8 % with the
