@@ -39,7 +39,7 @@ set checkcode = 48
 * Count the index ring with PEN high at the start codes
 * PEN rises at 2 ns from a stopped ring, so the ring and its divider start from rest, as after
 * the logic raises PEN. PCLK is the ring's tap divided by 8 (the probe bench prints both), so the
-* trial counts the tap from 5 to 15 ns, four to seven of its periods, and divides by 8: PCLK
+* trial counts the tap from 5 to 15 ns, three to six of its periods, and divides by 8: PCLK
 * itself would need 50 ns more. The ring's 30 ps edges need a 5 ps step: at 100 ps it runs 9 %
 * slow, at 5 ps within 0.2 % of a 2 ps step (probe bench, tt).
 alterparam icode = 32
