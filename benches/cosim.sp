@@ -91,6 +91,7 @@ cpclk pclk 0 5f
 
 * Start the ring from one stage held low: the operating point alone leaves it metastable.
 .ic v(xdut.xcore.xring.n1out)=0
+.include probe_rest.inc
 
 .control
 * Keep only the clock, the code pins and the logic's flags
