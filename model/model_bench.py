@@ -73,7 +73,7 @@ LIMIT_US = 200.0
 # What-if of the design review's B3: offset added at VCTRL, about twice the chain's mismatch sigma
 OFFSET_WHATIF = 20e-3
 DECK_TIMEOUT = 1800
-DRAWN = ("sensor", "mirror", "ring", "buffer")
+DRAWN = ("sensor", "moltro_core")
 
 
 class BenchError(Exception):
@@ -437,7 +437,7 @@ def run_core_deck(name, runs):
         "xdiv clk d 0 0 vddl vddl q d sky130_fd_sc_hd__dfxbp_1",
         "cclk clk 0 20f",
         "* Start the ring from one stage held low: the operating point alone leaves it metastable.",
-        ".ic v(xcore.xring.n1out)=0",
+        f".ic v({stage_node('xcore')})=0",
         ".control",
         "set wr_singlescale",
         "set wr_vecnames",
@@ -655,11 +655,11 @@ def run_agreement(points):
     lines = head("whole circuit at the calibrated codes") + [
         "xdut vdd 0 vref vcm en icode0 icode1 icode2 icode3 icode4 icode5 scode0 scode1 scode2 coarse pen clk pclk moltro",
         "* Start the ring from one stage held low: the operating point alone leaves it metastable.",
-        ".ic v(xdut.xcore.xring.n1out)=0",
+        f".ic v({stage_node('xdut.xcore')})=0",
         ".control",
         "set wr_singlescale",
         "set wr_vecnames",
-        "save clk xdut.xcore.xring.n1out",
+        f"save clk {stage_node('xdut.xcore')}",
     ]
     outputs = []
     for temp, (icode, scode, coarse, f_model) in points.items():
@@ -667,7 +667,7 @@ def run_agreement(points):
         lines += [f"alterparam icode = {icode}", f"alterparam scode = {scode}", f"alterparam coarse = {coarse}",
                   "alterparam pen = 0", "reset", f"option temp = {temp}",
                   f"tran 100p {stop:.4g}", f"wrdata agree_{label(temp)}.txt v(clk)",
-                  f"wrdata agree_stage_{label(temp)}.txt v(xdut.xcore.xring.n1out)", "destroy $curplot"]
+                  f"wrdata agree_stage_{label(temp)}.txt v({stage_node('xdut.xcore')})", "destroy $curplot"]
         outputs += [f"agree_{label(temp)}.txt", f"agree_stage_{label(temp)}.txt"]
     say("whole circuit at " + ", ".join(f"{temp} C (ICODE {icode}, SCODE {scode}, COARSE {coarse})"
                                          for temp, (icode, scode, coarse, _) in points.items()))
@@ -911,6 +911,11 @@ def jitter(model, points, corner_temp, slope):
 # The bench
 # ----------------------------------------------------------------------------------------------
 
+def stage_node(core):
+    """The ring's stage-1 node in a core instance: the drawn core flattens the ring's name."""
+    return f"{core}.xring_n1out" if CORE_EXTRACTED else f"{core}.xring.n1out"
+
+
 def netlist_kind(netlist_text):
     extracted = [cell for cell in DRAWN if re.search(rf"^\* {cell}, extracted", netlist_text, re.M)]
     if len(extracted) == len(DRAWN):
@@ -921,8 +926,9 @@ def netlist_kind(netlist_text):
 def bench():
     start_wall = time.time()
     netlist_text = Path(NETLIST).read_text()
-    global NETLIST_KIND
+    global NETLIST_KIND, CORE_EXTRACTED
     NETLIST_KIND, extracted = netlist_kind(netlist_text)
+    CORE_EXTRACTED = bool(re.search(r"^\* moltro_core, extracted", netlist_text, re.M))
     say(f"{VDD} V, {CORNER_TEMP} C, {NETLIST_KIND}; sensor, DAC and chain on their schematics")
     figure("extracted_core", extracted)
 
@@ -1082,5 +1088,6 @@ def main():
 
 CORNER = "?"
 NETLIST_KIND = "?"
+CORE_EXTRACTED = False
 if __name__ == "__main__":
     sys.exit(main())

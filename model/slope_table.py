@@ -17,7 +17,7 @@ COUNT_MAX = 2047
 # and share one SCODE (percent)
 GROUP_PCT = 1.0
 # Leaves of the drawn core, simulated after extraction where they have a layout
-DRAWN = ("sensor", "mirror", "ring", "buffer")
+DRAWN = ("sensor", "moltro_core")
 
 
 class TableError(Exception):
