@@ -7,6 +7,8 @@
 .param icode=32 scode=6 vref_v=1.40 vcm_v=0.70
 * Ramp the supply and the pins from vstart*vdd over the first microsecond (1 holds them flat).
 .param vstart=1
+* Raise VREF and VCM from refstart times their level by a first-order rise of reftau (1 holds them).
+.param refstart=1 reftau=0.4u
 * Hold EN en_drop below VDD (0 ties it to VDD).
 .param en_drop=0
 * Hold COARSE at coarse; raise PEN to pen at pen_at, so that the index ring starts from rest.
@@ -16,9 +18,10 @@
 
 * supply and references
 vvdd vdd 0 pwl(0 {vdd*vstart} 1u {vdd})
-vvref vref_src 0 {vref_v}
+* The second time constant lies beyond every run, so the references never fall.
+vvref vref_src 0 exp({vref_v*refstart} {vref_v} 0 {reftau} 1 1)
 rvref vref_src vref 100
-vvcm vcm_src 0 {vcm_v}
+vvcm vcm_src 0 exp({vcm_v*refstart} {vcm_v} 0 {reftau} 1 1)
 rvcm vcm_src vcm 100
 
 * enable

@@ -89,10 +89,7 @@ xpclkload pclk pclk_d 0 0 vddl vddl pclk_q pclk_d sky130_fd_sc_hd__dfxbp_1
 cpclk pclk 0 5f
 
 * Start the ring from one stage held low: the operating point alone leaves it metastable.
-* The drawn core names the node xring_n1out, its schematic xring.n1out; ngspice only warns
-* about the one that does not exist.
-.ic v(xdut.xcore.xring_n1out)=0
-.ic v(xdut.xcore.xring.n1out)=0
+.ic v(xdut.xcore.ring)=0
 .include probe_rest.inc
 
 .control

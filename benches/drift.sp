@@ -11,10 +11,7 @@ xdut vdd 0 vref vcm en icode0 icode1 icode2 icode3 icode4 icode5 scode0 scode1 s
 
 * Start the ring from one stage held low: the operating point alone leaves it metastable.
 * An EN pulse would do the same but upsets the chain for 600 ns.
-* The drawn core names the node xring_n1out, its schematic xring.n1out; ngspice only warns
-* about the one that does not exist.
-.ic v(xdut.xcore.xring_n1out)=0
-.ic v(xdut.xcore.xring.n1out)=0
+.ic v(xdut.xcore.ring)=0
 .include probe_rest.inc
 
 * reference core at a fixed VCTRL, off during the calibration
@@ -22,8 +19,7 @@ xdut vdd 0 vref vcm en icode0 icode1 icode2 icode3 icode4 icode5 scode0 scode1 s
 vfix fix 0 {fixv}
 venref enref 0 {vdd*refon}
 xrefcore fix rclk vdd 0 enref moltro_core
-.ic v(xrefcore.xring_n1out)=0
-.ic v(xrefcore.xring.n1out)=0
+.ic v(xrefcore.ring)=0
 * same load as CLK: flop input and wire
 xrefdiv rclk rdiv_d 0 0 vddl vddl rdiv_q rdiv_d sky130_fd_sc_hd__dfxbp_1
 crclk rclk 0 20f

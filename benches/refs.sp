@@ -9,10 +9,7 @@
 xdut vdd 0 vref vcm en icode0 icode1 icode2 icode3 icode4 icode5 scode0 scode1 scode2 coarse pen clk pclk moltro
 
 * Start the ring from one stage held low: the operating point alone leaves it metastable.
-* The drawn core names the node xring_n1out, its schematic xring.n1out; ngspice only warns
-* about the one that does not exist.
-.ic v(xdut.xcore.xring_n1out)=0
-.ic v(xdut.xcore.xring.n1out)=0
+.ic v(xdut.xcore.ring)=0
 
 .control
 set target = 1e8

@@ -437,7 +437,7 @@ def run_core_deck(name, runs):
         "xdiv clk d 0 0 vddl vddl q d sky130_fd_sc_hd__dfxbp_1",
         "cclk clk 0 20f",
         "* Start the ring from one stage held low: the operating point alone leaves it metastable.",
-        f".ic v({stage_node('xcore')})=0",
+        ".ic v(xcore.ring)=0",
         ".control",
         "set wr_singlescale",
         "set wr_vecnames",
@@ -655,7 +655,7 @@ def run_agreement(points):
     lines = head("whole circuit at the calibrated codes") + [
         "xdut vdd 0 vref vcm en icode0 icode1 icode2 icode3 icode4 icode5 scode0 scode1 scode2 coarse pen clk pclk moltro",
         "* Start the ring from one stage held low: the operating point alone leaves it metastable.",
-        f".ic v({stage_node('xdut.xcore')})=0",
+        ".ic v(xdut.xcore.ring)=0",
         ".control",
         "set wr_singlescale",
         "set wr_vecnames",
