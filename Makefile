@@ -9,7 +9,7 @@ DRAWN := sensor moltro_core buffer
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PDK_ROOT ?= /opt/pdk
 
-.PHONY: all test pytest logic synth signoff pending blocks slope_table grid ring_mismatch range_mismatch layout picture drawn crossings ring_table flow flow_picture cosim clean
+.PHONY: all test pytest logic synth signoff pending blocks slope_table grid ring_mismatch yield refs startup_refs layout picture drawn crossings ring_table flow flow_picture cosim clean
 
 # Run the whole circuit at tt and show the calibrated clock
 all:
@@ -87,19 +87,39 @@ drawn: layout
 	  signoff run signoff/$$cell.toml || failed="$$failed $$cell"; done; \
 	if [ -n "$$failed" ]; then echo "make: not signed off:$$failed"; exit 1; fi
 
-# Calibrate 4 mismatch samples at ss_cold and ff_hot and print their codes, outside CI
-range_mismatch:
-	@mkdir -p $(BUILD)/range_mismatch
-	@for corner in ss_cold ff_hot; do \
-	  echo "make: top at $$corner, 4 mismatch samples"; \
-	  signoff sim $(CONFIG) top --corner $$corner --samples 4 -j 4 --out $(BUILD)/range_mismatch/$$corner \
-	    > $(BUILD)/range_mismatch/$$corner.log || exit 1; \
-	  for sample in 1 2 3 4; do \
-	    run=$(BUILD)/range_mismatch/$$corner/spec/top/$${corner}_sample_$$sample; \
-	    codes=$$(grep -E '^(icode|icode_pass1|scode|coarse|probe_count) = ' $$run/run.log | tr '\n' ' '); \
-	    test -n "$$codes" || { echo "make: no codes in $$run"; exit 1; }; \
-	    echo "$$corner sample $$sample: $$codes$$(grep -E '^freq_err_pct' $$run/post.log)"; \
-	  done; \
+# Calibrate mismatch samples of top and drift at the four outer corners and count the misses,
+# outside CI (about 130 whole-circuit runs)
+YIELD_CORNERS := ss_cold ff_hot ss_cold_lowrc ff_hot_highrc
+YIELD_SAMPLES := 16
+YIELD_JOBS := 8
+yield:
+	@mkdir -p $(BUILD)/yield
+	@for corner in $(YIELD_CORNERS); do for bench in top drift; do \
+	  echo "make: $$bench at $$corner, $(YIELD_SAMPLES) mismatch samples"; \
+	  signoff sim $(CONFIG) $$bench --corner $$corner --samples $(YIELD_SAMPLES) -j $(YIELD_JOBS) \
+	    --out $(BUILD)/yield/$$bench.$$corner > $(BUILD)/yield/$$bench.$$corner.log || exit 1; \
+	done; done
+	@for corner in $(YIELD_CORNERS); do \
+	  $(PYTHON) model/yield_summary.py --corner $$corner --samples $(YIELD_SAMPLES) \
+	    --top $(BUILD)/yield/top.$$corner --drift $(BUILD)/yield/drift.$$corner || exit 1; \
+	done
+
+# Measure f's sensitivity to VREF and VCM, and start-up with rising references, outside CI
+refs:
+	@mkdir -p $(BUILD)/refs
+	@for corner in tt ss_cold ff_hot; do \
+	  echo "make: refs at $$corner"; \
+	  signoff sim $(CONFIG) refs --corner $$corner --out $(BUILD)/refs/$$corner > $(BUILD)/refs/$$corner.log || exit 1; \
+	  grep -hE '^refs_' $(BUILD)/refs/$$corner/spec/refs/$$corner/run.log | sed "s/^/$$corner: /"; \
+	done
+
+startup_refs:
+	@mkdir -p $(BUILD)/startup_refs
+	@for corner in tt ss_cold ff_hot; do \
+	  echo "make: start-up with rising references at $$corner"; \
+	  signoff sim $(CONFIG) startup_refs --corner $$corner --at temp=-40,125 --out $(BUILD)/startup_refs/$$corner \
+	    > $(BUILD)/startup_refs/$$corner.log || exit 1; \
+	  grep -E '^startup_refs ' $(BUILD)/startup_refs/$$corner.log; \
 	done
 
 # Run each block's shortest bench at the range crossings, outside CI
@@ -162,15 +182,17 @@ ring_table:
 	  cat $$table; } > tests/cases/ring_table_tt.txt
 	@echo "make: wrote tests/cases/ring_table_tt.txt"
 
-# Calibrate through the SystemVerilog logic in d_cosim on the transistors at tt, outside CI
-# (about 45 minutes of one ngspice thread)
-COSIM_RUN := $(BUILD)/cosim/run/spec/cosim/tt
+# Calibrate through the SystemVerilog logic in d_cosim on the transistors, outside CI
+# (about 45 minutes of one ngspice thread); COSIM_CORNER names the corner
+COSIM_CORNER ?= tt
+COSIM_RUN := $(BUILD)/cosim/$(COSIM_CORNER)/spec/cosim/$(COSIM_CORNER)
 cosim: layout
 	@echo "make: compile moltro_cal for d_cosim"
 	@mkdir -p $(BUILD)/cosim
 	iverilog -g2012 -Wall -I rtl -s moltro_cal_cosim -o $(BUILD)/cosim/moltro_cal_cosim.vvp rtl/moltro_cal.sv tb/cosim_wrapper.sv
-	@echo "make: cosim at tt (about 45 minutes)"
-	signoff sim $(CONFIG) cosim --corner tt --out $(BUILD)/cosim/run > $(BUILD)/cosim/run.log || { tail $(BUILD)/cosim/run.log; exit 1; }
+	@echo "make: cosim at $(COSIM_CORNER) (about 45 minutes)"
+	signoff sim $(CONFIG) cosim --corner $(COSIM_CORNER) --out $(BUILD)/cosim/$(COSIM_CORNER) \
+	  > $(BUILD)/cosim/$(COSIM_CORNER).log || { tail $(BUILD)/cosim/$(COSIM_CORNER).log; exit 1; }
 	@test -f $(COSIM_RUN)/post.log || { echo "make: no post.log in $(COSIM_RUN)"; exit 1; }
 	@grep -E '^cosim(: |_post.py: )' $(COSIM_RUN)/post.log
 	@figures=$$(grep -E '^cosim_[a-z_]+ = ' $(COSIM_RUN)/post.log); \

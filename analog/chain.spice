@@ -17,20 +17,20 @@ xnc NB C VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26
 .ends chain_nand3
 
 * A1 network: tapped string from VS to V1, tap switches, lead capacitor
-* Tap Tn puts k = R2/R1 = 0.46 + 0.04 n at A1's input: 0.50 suits ff, 0.66 tt, 0.70 ss.
+* Tap Tn puts k = R2/R1 = 0.37 + 0.045 n at A1's input: about 0.41 suits ss, 0.58 tt, 0.66 ff.
 * Lengths include the 0.96 kohm contact head of each segment (994.9 ohm/um body).
 .subckt chain_slope VS INN V1 S0 S1 S2 VDD VSS
 
 * string, 2.0 Mohm in all
-xr7 VS T7 VSS sky130_fd_pr__res_high_po_0p35 l=1154.35
-xr6 T7 T6 VSS sky130_fd_pr__res_high_po_0p35 l=26.22
-xr5 T6 T5 VSS sky130_fd_pr__res_high_po_0p35 l=27.53
-xr4 T5 T4 VSS sky130_fd_pr__res_high_po_0p35 l=28.94
-xr3 T4 T3 VSS sky130_fd_pr__res_high_po_0p35 l=30.45
-xr2 T3 T2 VSS sky130_fd_pr__res_high_po_0p35 l=32.08
-xr1 T2 T1 VSS sky130_fd_pr__res_high_po_0p35 l=33.84
-xr0 T1 T0 VSS sky130_fd_pr__res_high_po_0p35 l=35.75
-xrv T0 V1 VSS sky130_fd_pr__res_high_po_0p35 l=632.40
+xr7 VS T7 VSS sky130_fd_pr__res_high_po_0p35 l=1192.06
+xr6 T7 T6 VSS sky130_fd_pr__res_high_po_0p35 l=31.77
+xr5 T6 T5 VSS sky130_fd_pr__res_high_po_0p35 l=33.62
+xr4 T5 T4 VSS sky130_fd_pr__res_high_po_0p35 l=35.63
+xr3 T4 T3 VSS sky130_fd_pr__res_high_po_0p35 l=37.81
+xr2 T3 T2 VSS sky130_fd_pr__res_high_po_0p35 l=40.20
+xr1 T2 T1 VSS sky130_fd_pr__res_high_po_0p35 l=42.82
+xr0 T1 T0 VSS sky130_fd_pr__res_high_po_0p35 l=45.70
+xrv T0 V1 VSS sky130_fd_pr__res_high_po_0p35 l=541.95
 
 * code complements
 xi0 S0 SB0 VDD VSS chain_inv

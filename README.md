@@ -50,7 +50,9 @@ charge per swing fixed, so f/I stays flat over temperature. One DAC code moves f
 | mirror | `analog/mirror.spice` | local EN buffer, degenerated lvt V→I, supply share, lvt PMOS diode, VBN copy |
 | ring | `analog/ring.spice` | local EN buffer, three current-starved stages with MIM loads, the first a NAND with EN |
 | buffer | `analog/buffer.spice` | two inverters |
-| moltro | `analog/moltro.spice` | the top, with the drawn core as `moltro_core` and wire estimates on the joins it does not draw |
+| moltro_core | `analog/moltro_core.spice` | the drawn core: mirror, ring and buffer, with the mirror's diodes in the ring's source rows |
+| probe | `analog/probe.spice` | index ring: 31 minimum stages of kit transistors, no poly or MIM, divided by 8 with kit flops |
+| moltro | `analog/moltro.spice` | the top, with wire estimates on the joins between blocks that are not drawn |
 | moltro_cal | `rtl/moltro_cal.sv` | calibration logic |
 
 ### Pins of the analog top
@@ -62,7 +64,7 @@ charge per swing fixed, so f/I stays flat over temperature. One DAC code moves f
 | VCM | input | 0.70 V common mode, through 100 ohm (equal to VS at 27 C, tt) |
 | EN | input | high runs the op-amps, mirror and ring; low stops the ring with CLK low. The core buffers it locally, so its level does not set the current |
 | ICODE0..5 | input | intercept code, ICODE5 the MSB; one code is about 8 mV at VCTRL |
-| SCODE0..2 | input | slope code, k = 0.46 + 0.04 SCODE; calibration starts at 6 (k = 0.70, the typical corner's slope), then takes the slope table's code |
+| SCODE0..2 | input | slope code, k = 0.46 + 0.04 SCODE; calibration takes it from the index ring's count before the search |
 | COARSE | input | high raises VCTRL by 196 mV, 24 codes (1.067 Mohm of res_high_po from A3's summing node to VSS through an lvt switch; chain bench, tt) |
 | PEN | input | high runs the index ring; low stops it and holds its divider in reset with PCLK low |
 | CLK | output | rail-to-rail clock into the divider's flop |
@@ -76,50 +78,62 @@ charge per swing fixed, so f/I stays flat over temperature. One DAC code moves f
 | rst_n | input | asynchronous reset, low active |
 | en | input | low holds the logic idle with DONE low |
 | force_codes | input | high: the codes follow the pins; DONE rises 256 ring cycles later |
-| icode_in[5:0], scode_in[2:0] | input | codes to force |
+| icode_in[5:0], scode_in[2:0], coarse_in | input | codes to force |
 | ring_clk | input | CLK of the analog top |
-| icode[5:0], scode[2:0] | output | applied codes, always |
+| probe_clk | input | PCLK of the analog top |
+| icode[5:0], scode[2:0], coarse | output | applied codes, always |
+| probe_en | output | to PEN: high while the index ring is counted |
 | done | output | calibration finished, or forced codes settled |
-| err | output | calibration failed: a count's handshake went unanswered, or 100 MHz lies outside the codes |
+| err | output | calibration failed: a count's handshake went unanswered, 100 MHz lies outside the codes, or no REFCLK edge came within 256 ring cycles |
 
-After reset release, EN rising or FORCE falling, the logic waits 2 us and runs a 6-bit SAR on
-ICODE at SCODE 6 with 1 us counts (target 100), each after a 0.3 us settle gap. It then applies
-the slope table's SCODE for that code (`rtl/moltro_slope_table.svh`, generated with the decks'
-copy by `model/slope_table.py`) and, where the SCODE changed, runs the SAR again. Last, it counts
-the code and its neighbour over 4 us windows (target 400) after 1 us gaps, walks on by up to two
-codes while both counts sit on one side, and keeps the nearer code; DONE rises 1 us after that
-code is applied, when the clock has settled. A REFCLK-side watchdog ends
-a count whose ring side does not answer within 4 REFCLK cycles: the count is taken as 0 and ERR
-rises. ERR also rises, with DONE low, when the search ends at code 0 or 63 more than half a
-step off target. The datasheet (`doc/datasheet.md`) describes the sequence for the integrator.
+After reset release, EN rising or FORCE falling, the logic waits 2 us, raises PEN and counts
+PCLK over a 4 us window. The index ring reads the transistor corner alone, and the slope code is
+the number of the slope table's seven bounds at or below that count (`rtl/moltro_slope_table.svh`,
+generated with the decks' copy by `model/slope_table.py`). It then counts ICODE 48 at COARSE 0
+for 1 us, and a slow count sets COARSE. A 6-bit SAR on ICODE at that SCODE and COARSE follows,
+with 1 us counts (target 100), each after a 0.3 us settle gap (1 us for the first). Last, it
+counts the code and its neighbour over 4 us windows (target 400) after 1 us gaps, walks on by up
+to two codes while both counts sit on one side, and keeps the nearer code; DONE rises 1 us after
+that code is applied, when the clock has settled. A REFCLK-side watchdog ends a count whose ring
+or index side does not answer within 4 REFCLK cycles: the count is taken as 0 and ERR rises. ERR
+also rises, with DONE low, when the search ends at code 0 or 63 more than half a step off target,
+and a ring-side watch raises it when no REFCLK edge arrives within 256 ring cycles, so a missing
+reference is flagged. step off target. The datasheet (`doc/datasheet.md`) describes the sequence for the integrator.
 
 ## Layout
 
-`layout/core.tcl` draws the core in Magic from the kit's device generators: each leaf (sensor,
-mirror, ring, buffer) is a cell of its own, and `moltro_core` places them, mirror and ring side
-by side with the sensor beside the ring. The ring's stages are identical columns side by side,
-with their current sources in one row per rail between dummies and each stage's MIM capacitor
-over its PMOS source. The mirror's diodes sit in one row between dummies, the sensor's 24 PMOS
-fingers are one device with dummies at its ends, and guard rings surround each cell. `make
-layout` writes the cells into `build/layout`; `make picture` renders `doc/core.png`.
+`layout/core.tcl` draws the core in Magic from the kit's device generators. `moltro_core` is one
+wired cell: it places the bias cell (V→I, supply share, EN buffer), the ring and the buffer, and
+draws every join between them (VBP, VBN, the ring's output, CLK, EN, VCTRL and the supplies), so
+the core has its own LVS and extraction with no wire estimate inside it. The ratio of the VBP
+diode to the ring's sources sets most of the mismatch of f, so the diode, its VBN copy and the
+three PMOS sources form one interdigitated row (dummy, S1, diode, S2, copy, S3, dummy), and the
+NMOS sources with the VBN diode a second row with dummies. Each diode is three chains of three
+source units in series, the W/L of one source with nine times its area. The ring's stages are
+identical columns with each stage's MIM capacitor over its PMOS source. The sensor is a cell of
+its own beside the core, its 24 PMOS fingers one device with dummies at its ends, and guard rings
+surround each cell. `make layout` writes the cells into `build/layout`; `make picture` renders
+`doc/core.png`.
 
 ![drawn core](doc/core.png)
 
 | cell | size | area | DRC, LVS | its own row (extracted, tt / ss_cold / ff_hot) |
 |---|---|---|---|---|
-| sensor | 25.98 x 31.07 um | 814 um² | clean, match | slope 1.844 / 1.806 / 1.881 mV/K (1 to 2) |
-| mirror | 17.59 x 67.84 um | 1199 um² | clean, match | current at VCTRL 1.1 V: 32.8 / 28.0 / 36.9 uA (at most 40) |
-| ring | 17.64 x 22.66 um | 398 um² | clean, match | f at the working point's bias: 98.8 / 90.0 / 102.3 MHz (80 to 120) |
-| buffer | 7.30 x 7.74 um | 59 um² | clean, match | duty 50.2 / 50.4 / 50.0 % (45 to 55) |
+| sensor | 25.98 x 31.07 um | 807 um² | clean, match | slope 1.844 / 1.806 / 1.881 mV/K (1 to 2) |
+| moltro_core | 73.58 x 55.62 um | 4092 um² | clean, match | f at VCTRL 1.015 V: 100.6 / 85.1 / 106.5 MHz (80 to 120) |
+| buffer | 7.30 x 7.74 um | 57 um² | clean, match | duty 50.2 / 50.4 / 50.0 % (45 to 55) |
 
-The core's outline is 63.21 x 67.84 um. Each figure comes from `signoff run signoff/CELL.toml`
-on the present layout, and each configuration also carries DRC and LVS. These rows are the project's own,
-with the limits in parentheses; they hold each drawn cell to its part of the design. The mirror's configuration plants a missing via
-between the diodes' gates and VBP (`tests/faults/mirror_missing_via.patch`), which LVS catches.
-Each ring switching node carried 3.2 to 4.0 fF of wiring after extraction with the first, 2.5 um
-MIM load, and the drawn core ran 12 % slower than its schematic. The core is therefore centred on
-its extraction: the MIM load is 2.2 um square, so the drawn core runs at the schematic's working
-point (ring bench, tt, extracted: 100.65 MHz at VCTRL 1.015 V).
+Each figure comes from `signoff run signoff/CELL.toml` on the present layout, and each
+configuration also carries DRC and LVS. These rows are the project's own, with the limits in
+parentheses; they hold each drawn cell to its part of the design. The core's row runs at tt,
+ss_cold and ff_hot only: where poly and MIM move against the transistors the core at this VCTRL
+runs 19 % fast (ss_cold_lowrc, 119.3 MHz) and 23 % slow (ff_hot_highrc, 76.7 MHz), and the
+calibration moves VCTRL to hold 100 MHz there (Results). The core's configuration plants a missing
+via between the diode row's gates and the VBP run (`tests/faults/mirror_missing_via.patch`),
+which LVS catches. Extraction puts 38.1 fF of wiring on VBP, 21.0 fF on VBN, 7.6 fF on the ring's
+output and 1.0 fF on CLK, where the placed leaves had estimates of 4, 4, 2 and 5 fF. The MIM load
+is 2.41 um square, which centres the drawn core on its old working point (ring bench, tt,
+extracted: 100.61 MHz at VCTRL 1.015 V, against 100.65 MHz before the diodes were stacked).
 
 ## Results
 

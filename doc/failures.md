@@ -81,6 +81,25 @@ from exploratory runs of those versions, which were not kept.
 - **EN's level set the current** through the share's triode device (12 %/V). Fix: a local inverter
   pair on VDD drives every gate that EN reaches in the mirror and ring.
 
+- **Larger ring sources to cut mismatch broke the ring.** While a stage's switch is off, its
+  source's drain sits in triode and stores about half the source's gate charge, which the switch
+  then dumps onto the stage output. Sources of four times the area (16/2 lvt PMOS) ran the ring at
+  578 MHz with a 0.47 to 1.17 V swing, and 2.25 times (12/1.5) at 132 MHz with sigma 2.92 % and
+  -2.9 % pushing (ring bench, schematic, tt). Fix: each source stays one unit (8/1 PMOS, 4/1
+  NMOS), and the VBP diode, its VBN copy and the VBN diode are each three chains of three units in
+  series, the same W/L with nine times the area. Sigma of f at a fixed VCTRL fell from 2.80 to
+  1.27 % at tt, 3.35 to 1.48 % at ss_cold and 2.29 to 1.14 % at ff_hot (`make ring_mismatch`,
+  16 samples, extracted core).
+- **The stacked diodes changed the core's temperature slope** at a fixed VCTRL from -0.146 to
+  -0.117 %/K at tt (ring bench, extracted), since the stacked units see body effect and a
+  different channel-length modulation than the single sources. Fix: the MIM load was re-centred
+  to 2.41 um square (100.61 MHz at VCTRL 1.015 V, tt), and the slope bounds and the model's tables
+  were generated again from the new core.
+- **The benches' kick of the ring missed the drawn core.** The `.ic` on the ring's stage-1 node
+  named `xring.n1out`, which the core extracted as one cell calls `xring_n1out`; ngspice only
+  warns of an `.ic` on a missing node, and signoff voids such a run. Fix: every deck holds the
+  core's ring output (`ring`), a net that the schematic and the drawn core name alike.
+
 ## Whole circuit and benches
 
 - **An EN pulse used to kick the ring upset the chain.** The op-amps switch off with EN, and VCTRL
@@ -178,6 +197,23 @@ from exploratory runs of those versions, which were not kept.
   (ring bench, tt, extracted: 100.65 MHz at VCTRL 1.015 V); the codes are now 11, 31 and 54.
 
 ## Model, logic and flow
+
+- **The DAC's kick at VCTRL is 8 to 9 codes, not the 5 LSB seen at VDAC.** A carry step of the
+  tree recharges its nodes from the string; A2 and A3 carry that kick to VCTRL with their gains, so
+  the settle gaps sized from VDAC's 5 LSB and 0.27 us were short by the model's measure. Fix: the
+  model bench measures the kick at VCTRL from the 31 to 32 step (8.1 to 9.2 codes, 190 to 336 ns),
+  the logic's ring model adds it, scaled by the bits that move against the step, and every
+  window's settling is checked in the logic bench (short windows 0.30 % worst against 0.5 %, long
+  0.028 % against 0.0625 %). The first SAR trial waits 1 us, as it follows a 16-code step and the
+  coarse step.
+- **With no REFCLK, DONE and ERR both stayed low for ever**, since the logic's reset is released
+  by REFCLK. Fix: a ring-domain watch raises ERR when no REFCLK edge arrives within 256 ring
+  cycles; ERR now rises 2.56 us after reset release with REFCLK absent (logic bench).
+- **The index ring made every whole-circuit run slower.** The model bench's transistor deck went
+  from 55 to 88 s at tt and its operating points from 11 to 21 s, since the top now holds 31 more
+  stages and three flops even while PEN is low. Fix: the model's core grid runs are sized from the
+  27 C row, which gives back about 32 s; the whole-circuit benches stay within their budgets
+  (README, Benches).
 
 - **The chain's offset is over its budget.** Over 20 mismatch samples at tt the offset at VCTRL
   spreads sigma 8.84 mV (chain bench, schematic), against 8 mV, and each op-amp's share was budgeted
