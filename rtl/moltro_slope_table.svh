@@ -9,20 +9,20 @@
 // read from build/slope/slope.ff_hot_highrc.log
 //
 // corner          probe count  COARSE  pass-1 ICODE  best SCODE  drift   table SCODE  drift
-// ss_cold                 217       1            30           2  1.56 %            2  1.56 %
-// ss_cold_lowrc           217       0            18           1  1.31 %            2  1.98 %
-// tt                      287       0            31           6  0.46 %            6  0.46 %
-// ff_hot                  362       0            11           7  0.79 %            7  0.79 %
-// ff_hot_highrc           362       1            27           7  1.14 %            7  1.14 %
+// ss_cold                 217       1            32           1  1.32 %            1  1.32 %
+// ss_cold_lowrc           217       0            20           0  1.19 %            1  1.67 %
+// tt                      287       0            31           5  0.64 %            5  0.64 %
+// ff_hot                  362       0            10           6  0.55 %            6  0.55 %
+// ff_hot_highrc           362       1            25           7  0.47 %            6  0.76 %
 
 // SCODE from the index ring's count in the 4 us window: the number of bounds at or below it
 function automatic logic [2:0] slope_code(input logic [10:0] count);
   slope_code = 3'd0;
   if (count >= 11'd0) slope_code = 3'd1;
-  if (count >= 11'd0) slope_code = 3'd2;
-  if (count >= 11'd226) slope_code = 3'd3;
-  if (count >= 11'd244) slope_code = 3'd4;
-  if (count >= 11'd261) slope_code = 3'd5;
-  if (count >= 11'd279) slope_code = 3'd6;
-  if (count >= 11'd325) slope_code = 3'd7;
+  if (count >= 11'd226) slope_code = 3'd2;
+  if (count >= 11'd244) slope_code = 3'd3;
+  if (count >= 11'd261) slope_code = 3'd4;
+  if (count >= 11'd279) slope_code = 3'd5;
+  if (count >= 11'd325) slope_code = 3'd6;
+  if (count >= 11'd2047) slope_code = 3'd7;
 endfunction

@@ -184,7 +184,7 @@ def test_missing_log_and_twice_a_corner_fail(tmp_path, capsys):
 def test_table_names_the_netlist(tmp_path):
     log = Path(write_log(tmp_path, *THREE[1]))
     assert slope_table.read_corner(log)["netlist"] == EXTRACTED
-    log.write_text(log.read_text().replace("Not a sign-off.", "Not a sign-off. Schematic of mirror, ring, dac; runs in x"))
+    log.write_text(log.read_text().replace("Not a sign-off.", "Not a sign-off. Schematic of moltro_core, dac; runs in x"))
     assert slope_table.read_corner(log)["netlist"] == "the schematic"
     log.write_text(log.read_text().replace("Not a sign-off.", "Summary."))
     with pytest.raises(slope_table.TableError, match="no run summary"):
@@ -194,7 +194,7 @@ def test_table_names_the_netlist(tmp_path):
 def test_table_refuses_mixed_netlists(tmp_path):
     logs = write_logs(tmp_path)
     Path(logs[2]).write_text(Path(logs[2]).read_text().replace(
-        "Not a sign-off.", "Not a sign-off. Schematic of mirror; runs in x"))
+        "Not a sign-off.", "Not a sign-off. Schematic of moltro_core; runs in x"))
     assert run([*logs, "-o", str(tmp_path / "t.inc")]) == 1
 
 
