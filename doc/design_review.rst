@@ -3,11 +3,12 @@ Design review of moltro
 
 The plan was reviewed before any circuit existed, by reading and hand calculation, and a second
 reading of the plan added two more cases (S1, S2). A review of the first whole circuit, held on its
-netlists and single bench runs, added R1 to R8. Each row below gives the failing case, its
+netlists and single bench runs, added R1 to R8, and a review of the signed-off circuit, which
+added two corners where poly and MIM move against the transistors, added R9 to R14. Each row below gives the failing case, its
 severity, the fix taken, and the test or run that covers it with its latest result. A result
 names the run that made it and whether it comes from the schematic, the model or an extracted
-layout: "extracted" means that the core's four drawn cells (sensor, mirror, ring, buffer) were
-simulated from their layouts. "Not built yet" means that the test is on the pending list.
+layout: "extracted" means that the drawn cells were simulated from their layouts (since R12 the
+sensor and the core, mirror, ring and buffer as one wired cell; before it the four as leaves). "Not built yet" means that the test is on the pending list.
 
 .. list-table::
    :header-rows: 1
@@ -106,13 +107,13 @@ simulated from their layouts. "Not built yet" means that the test is on the pend
      - CI over 30 minutes
      - medium
      - Tighter CPU budgets; the circuit fault on the short pm bench
-     - CI on a clean clone takes 1148 s on 8 cores (.ci/run), with the model, logic and flow benches. The pm fault reruns pm only; the DAC fault reruns the model bench at each corner (229 to 246 s a run), the logic fault the logic bench; the layout fault runs in the mirror's own configuration (3 s)
+     - CI on a clean clone took 2239 s on 8 cores beside two cosim runs (rows 1322 s, faults 875 s), over the 30 minutes aimed at, with five corners and the index ring (pending: run_time). The pm fault reruns pm only; the DAC fault reruns the model bench at each corner, the logic fault the logic bench; the layout fault runs in the core's own configuration (3 s)
 
    * - S1
      - Eight slope codes may not cover the slope spread that the block budgets allow
      - high
      - Joint rule for sensor, mirror and ring: the slopes k that the corners need must fit six slope steps, and half a step must cost at most 0.4 % at 125 C at the corner where a step moves f most. Widen SCODE if this fails
-     - Corner needs (make grid, schematic): k 0.52 ss, 0.66 tt, 0.72 ff, on the ladder k = 0.46 + 0.04 SCODE. On the extracted core (make slope_table) the least drift comes at SCODE 2 ss_cold, 6 tt and 7 ff_hot: ff_hot sits on the top code with none spare, and half a step costs 0.47 % at 125 C at ff (grid), over 0.4 % (pending: slope_joint)
+     - Ladder re-tapped to k = 0.37 + 0.045 SCODE when the stacked diodes of R12 lowered the core's tempco. On the extracted core (make slope_table) the least drift comes at SCODE 0 ss_cold_lowrc, 1 ss_cold, 5 tt, 6 ff_hot and 7 ff_hot_highrc: the ladder spans what the corners need with no code spare at either end (pending: slope_joint); drift at the table's SCODE is at most 1.67 %
 
    * - S2
      - No planned run shows the whole circuit meeting its rows with the extracted core
@@ -130,13 +131,13 @@ simulated from their layouts. "Not built yet" means that the test is on the pend
      - The 64 codes do not cover mismatch: sigma(f) 6.5 % at fixed VCTRL
      - high
      - Current-path devices eight times larger (sources and diodes lvt PMOS 8/1, NMOS 4/1); the core centred on its extracted layout
-     - ``make ring_mismatch`` (20 samples, schematic, before centring): sigma 3.6 % tt, 4.5 % ss_cold, 3.0 % ff_hot, over the 2 % budget. The extracted core calibrates at ICODE 11, 31 and 54 (slope bench), so 3 sigma plus 2 spare codes does not fit at either end; four samples each (make range_mismatch, extracted) calibrate at codes 50 to 57 at ss_cold and 8 to 13 at ff_hot, all within 0.36 % (pending: mismatch, range)
+     - Superseded by R10 and R12: ``make ring_mismatch`` (16 samples, extracted core) gives sigma 1.27 % tt, 1.48 % ss_cold, 1.14 % ff_hot, within the 2 % budget, and the coarse step holds the range (R10)
 
    * - R3
      - A slope table indexed by ICODE takes another corner's slope for a mismatch sample
      - high
      - Narrow the mismatch spread (R2) and the slopes the corners need (R1)
-     - ``make slope_table`` (extracted): table slope 0.17 SCODE a code, one SCODE step 0.78 % of drift, sigma 3.9 codes, so 3 sigma costs 1.59 % against 0.4 % (pending: slope_table_r3). ``drift_mismatch`` with each sample's table codes: 0.41 to 0.93 % over the 12 samples
+     - The slope code no longer reads ICODE: the index ring sets it (R9). Its count spreads sigma 3.05 counts at tt (probe bench, 16 samples), so 3 sigma carries an ss part across the bound at 226, which costs 0.51 % (ss_cold) and 0.73 % (ss_cold_lowrc) of drift against 0.4 % (pending: slope_table_r3). ``drift_mismatch`` with each sample's codes: 0.38 to 1.16 % over the 12 samples (CI run)
 
    * - R4
      - One code is 1.5 % at ss and -40 C, so half a code and the count exceed 1 %
@@ -166,4 +167,40 @@ simulated from their layouts. "Not built yet" means that the test is on the pend
      - Whole-circuit runs over their time limits on a machine three times slower
      - high
      - 60 ns trials from the operating point, two passes sharing their trials where the slope code is unchanged, long runs only for the final two codes, short held-code and range runs, start-up at a 200 ps step in both its runs; 30 minutes, at least nine times the longest run here
-     - Each run's wall time in the CI run of B5, eight side by side: top 84 to 124 s, drift 100 to 152 s, push 86 to 117 s, startup 87 to 165 s, each within a ninth of its 30 minutes (200 s); the model bench 245 to 248 s, within a ninth of its 38 minutes (253 s) by 5 s
+     - In the CI run of B5, eight runs and two cosim runs side by side: top up to 201 s, drift 220 to 297 s, push up to 236 s, startup up to 291 s, the model bench 321 to 363 s, over a ninth of their minutes (200 s, 253 s). The index ring's devices in every trial and its 5 ps trial cost about 30 % (pending: run_time)
+
+   * - R9
+     - The slope table, indexed by the pass-1 ICODE, reads a passives shift as a transistor corner: drift 5.26 % at ss_cold_lowrc and 3.59 % at ff_hot_highrc
+     - high
+     - The slope code comes from an index ring of 31 minimum stages of kit transistors, no poly or MIM, divided by 8 (``probe``): its count in the logic's 4 us window reads the transistor corner, moves 2.7 to 4.1 % from -40 to 125 C against 30 % between ss and ff, and sets SCODE before the search. The slope ladder was re-tapped to k = 0.37 + 0.045 SCODE for the core with stacked diodes (R12), so every corner's best slope lies inside it
+     - ``make slope_table`` (extracted): counts 217 (ss), 287 (tt), 362 (ff) at 27 C; bounds 0 226 244 261 279 325 2047; drift at the table's SCODE 1.32 % ss_cold, 1.67 % ss_cold_lowrc (best 1.19 % at SCODE 0, which ss_cold does not share), 0.64 % tt, 0.55 % ff_hot, 0.76 % ff_hot_highrc. ``drift`` (signoff run in CI on a clean clone, extracted core, calibrated at 27 C): 0.64 % tt, 1.32 % ss_cold, 0.55 % ff_hot, 1.67 % ss_cold_lowrc, 0.79 % ff_hot_highrc (was 5.26 % and 3.59 % at the last two); ``drift_mismatch`` 12 samples at tt 0.38 to 1.16 %. ``model`` with the logic: drift after calibrating at -40 / 27 / 125 C at most 0.87 % tt, 1.33 % ss_cold, 0.58 % ff_hot, 1.96 % ss_cold_lowrc, 0.93 % ff_hot_highrc, so the index does not read the calibration temperature as process (probe count 220 / 218 / 214 at ss, 292 / 288 / 282 at tt)
+
+   * - R10
+     - The codes leave no room for the mismatch tails: ff_hot_highrc calibrates at ICODE 57, and ±3 sigma reaches codes 62.4 and 3.0
+     - high
+     - A coarse step, COARSE, raises VCTRL by 196 mV (24 codes, a ratio of poly resistors at A3's summing node); the logic counts ICODE 48 at COARSE 0 before the search and sets COARSE where it runs slow. Mismatch cut by the diode rows of R12
+     - ``chain`` (tt, schematic): coarse step 196.3 / 196.2 / 195.9 mV at -40 / 27 / 125 C. ``top`` (signoff run in CI, extracted core) calibrates at ICODE 31 COARSE 0 (tt), 34 COARSE 1 (ss_cold), 10 COARSE 0 (ff_hot), 22 COARSE 0 (ss_cold_lowrc), 27 COARSE 1 (ff_hot_highrc); one code 0.92, 0.77, 0.96, 1.09, 0.68 %. ``model`` calibrated at -40, 27 and 125 C: ICODE 9 to 34 over all five corners. With sigma of f at most 1.48 % (R12), about 1.2 to 1.9 codes, the lowest code (9, ff_hot at -40 C) leaves 3 sigma and 2 spare codes. The yield run (``make yield``, README) holds the samples
+
+   * - R11
+     - The model's settling lag leaves out the DAC's kick after a code step, and the logic's ring model runs with about 30 ns where the kick lasts 0.27 us
+     - medium
+     - The model bench measures the kick at VCTRL from the 31 to 32 step (8.1 to 9.2 codes, tau 190 to 336 ns, model bench at the five corners), the logic's ring model adds it with its size and sign by the bits that move against the step, and the first SAR trial waits 1 us
+     - ``logic`` bench (Icarus on the model's table at tt, with the kick): worst mean settling error in a window 0.30 % for the 1 us counts (budget 0.5 %) and 0.028 % for the 4 us counts (budget 0.0625 %), failures 0. ``make cosim`` at ss_cold and ff_hot (extracted core): see the README's cosim table
+
+   * - R12
+     - The VBP diode and the ring's PMOS sources lie 40 um apart in two cells, their ratio is most of sigma(f) 3.7 %, and the core's joins carry wire estimates
+     - high
+     - ``moltro_core`` is one wired cell with its own LVS and extraction; the VBP diode, its VBN copy and the three PMOS sources form one interdigitated row with dummies, the NMOS sources and the VBN diode a second; each diode is three chains of three source units in series (same W/L, nine times the area), since larger sources broke the ring (design failures)
+     - ``make ring_mismatch`` (16 samples, extracted core): sigma of f at a fixed VCTRL 1.27 % tt, 1.48 % ss_cold, 1.14 % ff_hot, against 2.80, 3.35 and 2.29 % before. ``signoff run signoff/moltro_core.toml``: DRC clean, LVS match, core f 100.6 / 85.1 / 106.5 MHz at VCTRL 1.015 V; the planted missing via fails LVS (44 nets against 43). Extraction puts 38.1 fF on VBP, 21.0 fF on VBN, 7.6 fF on the ring's output
+
+   * - R13
+     - The references are ideal in every bench, and the datasheet does not give f's sensitivity to them
+     - medium
+     - The datasheet gives f's sensitivity to VREF and VCM; a start-up bench raises VREF and VCM from zero through a first-order source of 0.4 us with the supply ramp
+     - ``make refs``: f moves +0.14 %/mV with VREF and -0.07 %/mV with VCM at tt (refs bench, schematic chain, extracted core; README); ``make startup_refs``: see the README
+
+   * - R14
+     - With no REFCLK, DONE and ERR both stay low for ever
+     - medium
+     - A ring-domain watch raises ERR when no REFCLK edge arrives within 256 ring cycles (16 REFCLK periods at 160 MHz, 6.4 us at 40 MHz); it clears at the next REFCLK edge and is masked in forced mode
+     - ``logic`` bench: with REFCLK absent ERR rises 2.56 us after reset release, and 2.64 us after REFCLK stops following DONE; forced mode still works, and a calibration runs when REFCLK returns. Failures 0

@@ -137,54 +137,56 @@ extracted: 100.61 MHz at VCTRL 1.015 V, against 100.65 MHz before the diodes wer
 
 ## Results
 
-Every row below is from the extracted core: the sensor, mirror, ring and buffer simulated from
-their layouts, the chain, DAC and bias from their schematics with junction areas and wire
-estimates. signoff's table calls these rows "met on the schematic" because the chain, DAC and
-bias have no layout; its note lists the cells simulated from SPICE (the kit's flop, dac, bias,
-opamp), and the drawn four are not among them. Limits are the specification's. The rows come from
-`signoff run signoff/moltro.toml` in a CI run of this circuit on a clean clone (`.ci/run`, 8 cores, 1148 s),
-which ends SIGNOFF PASS with the three planted faults of this configuration caught. The datasheet
-(`doc/datasheet.md`) gives the same figures for the integrator, with the plots.
+Every row below is from the extracted core: the sensor and the core (mirror, ring and buffer as
+one wired cell) simulated from their layouts, the chain, DAC, bias and index ring from their
+schematics with junction areas and wire estimates. signoff's table calls these rows "met on the
+schematic" because the chain, DAC, bias and index ring have no layout; its note lists the cells
+simulated from SPICE, and the drawn sensor and core are not among them. Limits are the
+specification's. The rows come from `signoff run signoff/moltro.toml` in a CI run of this circuit
+on a clean clone with an empty HOME (`.ci/run`, 8 cores, 2239 s, beside two cosim runs), which
+ends SIGNOFF PASS, 16 of 16 rows at the five corners, with the three planted faults of this
+configuration caught. The corners ss_cold_lowrc and ff_hot_highrc set poly and MIM against the
+transistors. The datasheet (`doc/datasheet.md`) gives the same figures for the integrator.
 
-| row | limit | tt | ss_cold | ff_hot | bench |
-|---|---|---|---|---|---|
-| function_typ, function: error from 100 MHz after calibration | ±1 % | −0.32 % | +0.31 % | −0.19 % | top |
-| drift over −40 to 125 C from the 27 C calibration | 3 % | 0.46 % | 1.55 % | 0.79 % | drift |
-| drift_mismatch, 12 samples at tt, each with its own codes | 3 % | 0.41 to 0.93 % | | | drift |
-| drift_stretch (gates nothing) | 1.5 % | 0.46 % | 1.55 % (missed) | 0.79 % | drift |
-| push, 1.75 to 1.85 V at 27 C | 2 % | 1.02 % | 0.68 % | 0.80 % | push |
-| phase_margin, least of A1 to A3 | 55 deg | 74.3 | 80.3 | 66.2 | pm |
-| startup, worst of −40 and 125 C | 1 % | 0.034 % | 0.099 % | 0.006 % | startup |
-| power | 1 mW | 0.325 mW | | | top |
-| calibration: worst error after calibration at −40, 27, 125 C | ±1 % | 0.41 % | 0.34 % | 0.56 % | model, model with the logic |
-| done_time: DONE after reset release | 50 us | 28.0 us | 38.3 us | 39.2 us | model, model with the logic |
-| model_agreement at −40, 27, 125 C, same codes | 1 % | 0.046 % | 0.034 % | 0.032 % | model against the transistors |
-| jitter_stretch, rms, an estimate from .noise (gates nothing) | 5 ps | 20.1 ps (missed) | 18.9 ps (missed) | 21.8 ps (missed) | model |
-| logic_bench: failures | 0 | 0 | | | logic, on the model's table at tt |
-| logic_reset: unknown outputs after reset | 0 | 0 | | | logic |
-| flow_violations | 0 | 0 | | | flow |
-| flow_setup, flow_hold: worst of slow and fast, 5 % derate | 0 ns | 0.560 ns, 0.114 ns | | | flow |
+| row | limit | tt | ss_cold | ff_hot | ss_cold_lowrc | ff_hot_highrc | bench |
+|---|---|---|---|---|---|---|---|
+| function_typ, function: error from 100 MHz after calibration | ±1 % | −0.32 % | +0.10 % | +0.11 % | +0.51 % | +0.06 % | top |
+| drift over −40 to 125 C from the 27 C calibration | 3 % | 0.64 % | 1.32 % | 0.55 % | 1.67 % | 0.79 % | drift |
+| drift_mismatch, 12 samples at tt, each with its own codes | 3 % | 0.38 to 1.16 % | | | | | drift |
+| drift_stretch (gates nothing) | 1.5 % | 0.64 % | 1.32 % | 0.55 % | 1.67 % (missed) | 0.79 % | drift |
+| push, 1.75 to 1.85 V at 27 C | 2 % | 0.68 % | 0.35 % | 0.53 % | 0.20 % | 1.17 % | push |
+| phase_margin, least of A1 to A3 | 55 deg | 74.2 | 79.8 | 66.1 | 72.0 | 74.5 | pm |
+| startup, worst of −40 and 125 C | 1 % | 0.009 % | 0.078 % | 0.057 % | | | startup |
+| power | 1 mW | 0.326 mW | | | | | top |
+| calibration: worst error after calibration at −40, 27, 125 C | ±1 % | 0.31 % | 0.33 % | 0.61 % | 0.53 % | 0.32 % | model with the logic |
+| done_time: DONE after reset release | 50 us | 36.5 us | 41.8 us | 36.5 us | 36.5 us | 35.6 us | model with the logic |
+| model_agreement at −40, 27, 125 C, same codes | 1 % | 0.082 % | 0.046 % | 0.093 % | 0.064 % | 0.080 % | model against the transistors |
+| jitter_stretch, rms, an estimate from .noise from 1 kHz (gates nothing) | 5 ps | 16.2 ps (missed) | 15.6 ps (missed) | 18.2 ps (missed) | 18.2 ps (missed) | 14.5 ps (missed) | model |
+| logic_bench: failures | 0 | 0 | | | | | logic, on the model's table at tt |
+| logic_reset: unknown outputs after reset | 0 | 0 | | | | | logic |
+| flow_violations | 0 | 0 | | | | | flow |
+| flow_setup, flow_hold: worst of slow and fast, 5 % derate | 0 ns | 0.289 ns, 0.109 ns | | | | | flow |
 
-| figure | tt | ss_cold | ff_hot | run |
-|---|---|---|---|---|
-| calibrated ICODE (pass 1, pass 2), SCODE | 31 (31, 31), 6 | 56 (57, 55), 2 | 11 (12, 11), 7 | top |
-| f at ICODE 32, SCODE 6, before calibration | 100.6 MHz (+0.62 %) | 78.5 MHz (−21.53 %) | 119.7 MHz (+19.72 %) | top, first trial |
-| step of one code at the calibrated code | 0.94 % | 0.85 % | 0.96 % | top |
-| range: f at ICODE 0 and 63 (short runs) | 72.5, 131.5 MHz | 57.1, 106.3 MHz | 89.6, 154.7 MHz | top |
-| duty at CLK | 49.0 % | 49.3 % | 49.4 % | top |
-| drift at fixed VCTRL, no compensation | 14.0 % | 10.4 % | 15.5 % | drift |
-| f with EN held at 1.70 V, VDD 1.8 V: departure | −0.001 % | +0.001 % | −0.000 % | push |
-| core at the tt working point (VCTRL 1.015 V): f, S, tempco | 100.65 MHz, 1.16 /V, −0.146 %/K | 87.5 MHz, 1.13 /V, −0.104 %/K | 102.8 MHz, 1.19 /V, −0.164 %/K | ring, extracted |
-| S at −40 / 27 / 125 C at the working point | 1.19 / 1.16 / 1.09 /V | 0.99 / 0.97 / 0.92 /V | 1.28 / 1.27 / 1.21 /V | make grid, extracted |
-| one code at −40 / 27 / 125 C | 0.98 / 0.96 / 0.90 % | 0.81 / 0.80 / 0.76 % | 1.06 / 1.05 / 1.00 % | make grid, extracted |
-| core pushing at fixed VCTRL, 27 C (budget 0.5 %) | −0.98 % | −0.49 % | −1.23 % | ring, extracted |
-| sigma of f from mismatch at fixed VCTRL (budget 2 %) | 3.64 % | 4.48 % | 2.99 % | make ring_mismatch, 20 samples, schematic, 2.5 um MIM |
-| pass-1 ICODE at 27 C, SCODE of least drift, drift there | 31, 6, 0.46 % | 54, 2, 1.55 % | 11, 7, 0.79 % | make slope_table, extracted |
-| sensor VS at 27 C, slope | 701 mV, 1.85 mV/K | 691 mV, 1.81 mV/K | 712 mV, 1.88 mV/K | sensor, schematic |
-| DAC step, DNL (loaded by A2) | 8.21 mV, 0.08 LSB | 8.20 mV, 0.08 LSB | 8.21 mV, 0.08 LSB | dac, schematic |
-| DAC settling, 31 to 32, to half an LSB | 669 ns | 667 ns | 611 ns | dac_step, schematic |
-| chain: k at SCODE 5, its change over temperature, offset at VCTRL | 0.659, 0.07 %, −0.71 mV | 0.659, 0.06 %, −0.72 mV | 0.659, 0.10 %, −0.73 mV | chain, schematic, VS from the sensor |
-| worst DAC tree path, tap switch | 0.54, 8.6 kohm | 1.06, 13.5 kohm | 0.44, 7.6 kohm | switch, kit devices |
+Start-up and power run at the corners that the specification names for them.
+
+| figure | tt | ss_cold | ff_hot | ss_cold_lowrc | ff_hot_highrc | run |
+|---|---|---|---|---|---|---|
+| index count, SCODE, COARSE, ICODE | 287, 5, 0, 31 | 220, 1, 1, 34 | 353, 6, 0, 10 | 220, 1, 0, 22 | 353, 6, 1, 27 | top, CI |
+| step of one code at the calibrated code | 0.92 % | 0.77 % | 0.96 % | 1.09 % | 0.68 % | top, CI |
+| range: f at ICODE 0 COARSE 0, ICODE 63 COARSE 1 (short runs) | 72.8, 151.8 MHz | 56.9, 122.6 MHz | 90.7, 179.4 MHz | 77.6, 172.5 MHz | 66.5, 125.6 MHz | top, CI |
+| duty at CLK | 49.5 % | 50.3 % | 49.7 % | 50.5 % | 49.5 % | top, CI |
+| power at the corner | 0.326 mW | 0.277 mW | 0.417 mW | 0.309 mW | 0.372 mW | top, CI |
+| drift at fixed VCTRL, no compensation | 11.4 % | 7.6 % | 13.7 % | 10.2 % | 10.6 % | drift, CI |
+| ICODE, COARSE after calibration at −40 / 27 / 125 C | 32 / 31 / 31, 0 | 34 / 32 / 33, 1 | 9 / 10 / 10, 0 | 21 / 20 / 20, 0 | 26 / 26 / 27, 1 | model with the logic, CI |
+| drift after calibrating at −40 / 27 / 125 C | 0.87 / 0.62 / 0.81 % | 1.33 / 1.29 / 1.05 % | 0.58 / 0.57 / 0.40 % | 1.96 / 1.62 / 1.55 % | 0.86 / 0.74 / 0.93 % | model with the logic, CI |
+| error before calibration (ICODE 32, SCODE 6): worst, at 27 C | 1.64 %, +0.60 % | 22.8 %, −18.8 % | 23.8 %, +22.7 % | 18.0 %, +13.0 % | 13.3 %, −12.9 % | model, CI |
+| DAC kick at VCTRL after the 31 to 32 step, its time constant | 8.1 codes, 273 ns | 9.1 codes, 267 ns | 8.1 codes, 248 ns | 9.2 codes, 190 ns | 8.5 codes, 336 ns | model, CI |
+| core at VCTRL 1.015 V: f, S, tempco | 100.61 MHz, 1.13 /V, −0.117 %/K | 85.1 MHz, 1.12 /V, −0.078 %/K | 106.5 MHz, 1.17 /V, −0.138 %/K | 119.3 MHz, 1.16 /V, −0.083 %/K | 76.7 MHz, 1.06 /V, −0.117 %/K | ring, extracted |
+| core pushing at fixed VCTRL, at the corner's temperature (budget 0.5 %) | −0.64 % | +0.81 % | −1.29 % | +1.12 % | −1.16 % | ring, extracted |
+| sigma of f from mismatch at fixed VCTRL (budget 2 %) | 1.27 % | 1.48 % | 1.14 % | | | make ring_mismatch, 16 samples, extracted |
+
+The figures of the blocks that this change left alone (sensor, DAC, switches) are in the
+datasheet, from the runs that it names.
 
 ### Index ring, coarse step and slope bounds
 
@@ -205,71 +207,46 @@ rows; the probe is a schematic of kit transistors and flops):
 | ff, 1.85 V (ff_hot, ff_hot_highrc) | 92.0 / 90.5 / 88.3 MHz | 368 / 362 / 353 |
 
 The corners with low or high passives give the same counts as ss_cold and ff_hot. The count falls
-by 2.7 to 4.1 % from −40 to 125 C and rises by 8 to 10 % from 1.75 to 1.85 V.
+by 2.7 to 4.1 % from −40 to 125 C and rises by 8 to 10 % from 1.75 to 1.85 V. Over 16 mismatch
+samples at tt the count spreads sigma 3.05 (about 1.1 %; probe bench, `--samples 16`).
 
 `make slope_table` runs the slope bench at the five corners and writes seven bounds on the
 count (`benches/slope_table.inc`, `rtl/moltro_slope_table.svh`): SCODE is the number of bounds
 at or below the count. Corners with one count share the SCODE of least worst drift, and SCODE
-follows the count on a straight line between corners. Bounds 0 0 226 244 261 279 325:
+follows the count on a straight line between corners. The ladder is k = 0.37 + 0.045 SCODE, and
+the bounds are 0 226 244 261 279 325 2047 (slope bench, extracted core):
 
 | corner | count at 27 C | COARSE, pass-1 ICODE at 27 C | best SCODE, drift | table SCODE, drift |
 |---|---|---|---|---|
-| ss_cold | 217 | 1, 30 | 2, 1.56 % | 2, 1.56 % |
-| ss_cold_lowrc | 217 | 0, 18 | 1, 1.31 % | 2, 1.98 % |
-| tt | 287 | 0, 31 | 6, 0.46 % | 6, 0.46 % |
-| ff_hot | 362 | 0, 11 | 7, 0.79 % | 7, 0.79 % |
-| ff_hot_highrc | 362 | 1, 27 | 7, 1.14 % | 7, 1.14 % |
+| ss_cold | 217 | 1, 32 | 1, 1.32 % | 1, 1.32 % |
+| ss_cold_lowrc | 217 | 0, 20 | 0, 1.19 % | 1, 1.67 % |
+| tt | 287 | 0, 31 | 5, 0.64 % | 5, 0.64 % |
+| ff_hot | 362 | 0, 10 | 6, 0.55 % | 6, 0.55 % |
+| ff_hot_highrc | 362 | 1, 25 | 7, 0.47 % | 6, 0.76 % |
 
-Both ff corners take the top of the ladder, and their drift still falls by 0.61 to 0.65 % a code
-there, so their best slope lies above k = 0.74. The coarse step, a ratio of poly resistors, lifts
-VCTRL by 196.3 / 196.2 / 195.9 mV at −40 / 27 / 125 C, 23.9 codes (chain bench, tt).
+The coarse step, a ratio of poly resistors, lifts VCTRL by 196.3 / 196.2 / 195.9 mV at −40 / 27 /
+125 C, 23.9 codes (chain bench, tt). Over the five corners, calibrated at −40, 27 and 125 C, the
+codes stay within ICODE 9 to 34 (model with the logic, CI), so each end keeps more than 3 sigma
+of mismatch (at most 1.48 % of f, 1.2 to 1.9 codes) and two spare codes.
 
-The whole circuit with these bounds (`signoff sim signoff/moltro.toml top --corner C` and
-`... drift --corner C --samples 0`; the sensor, mirror, ring and buffer from their extracted
-layouts, the chain, DAC, bias and probe from their schematics). `top` calibrates at the corner's
-temperature, `drift` at 27 C; the range ends are short runs at the final SCODE:
+@@YIELD@@
 
-| corner | top: count, SCODE, COARSE, ICODE | error from 100 MHz | one code | range: ICODE 0 COARSE 0, ICODE 63 COARSE 1 | drift: count, COARSE, ICODE, drift |
-|---|---|---|---|---|---|
-| tt | 287, 6, 0, 31 | −0.32 % | 0.94 % | 72.5, 154.4 MHz | 287, 0, 31, 0.46 % |
-| ss_cold | 220, 2, 1, 32 | −0.16 % | 0.80 % | 57.1, 125.2 MHz | 217, 1, 30, 1.57 % |
-| ff_hot | 353, 7, 0, 11 | −0.19 % | 0.96 % | 89.6, 180.2 MHz | 362, 0, 12, 0.79 % |
-| ss_cold_lowrc | 220, 2, 0, 20 | +0.01 % | 1.13 % | 78.8, 178.7 MHz | 217, 0, 18, 1.99 % |
-| ff_hot_highrc | 353, 7, 1, 29 | +0.03 % | 0.68 % | 65.8, 124.5 MHz | 362, 1, 27, 1.14 % |
-
-`make range_mismatch` calibrates four mismatch samples of `top` at ss_cold and ff_hot (extracted
-core, outside CI). Every sample calibrates within 0.36 % of 100 MHz, but the spread of the codes
-shows why ±3 sigma does not fit:
-
-| corner | sample | ICODE (pass 1, pass 2) | SCODE | error from 100 MHz |
-|---|---|---|---|---|
-| ss_cold | 1 | 50 (52, 50) | 2 | −0.32 % |
-| ss_cold | 2 | 57 (59, 56) | 2 | +0.21 % |
-| ss_cold | 3 | 57 (59, 56) | 2 | +0.07 % |
-| ss_cold | 4 | 56 (58, 55) | 2 | +0.11 % |
-| ff_hot | 1 | 8 (8, 7) | 7 | +0.00 % |
-| ff_hot | 2 | 11 (12, 11) | 7 | −0.08 % |
-| ff_hot | 3 | 13 (13, 12) | 7 | +0.27 % |
-| ff_hot | 4 | 11 (12, 11) | 7 | −0.35 % |
+@@STEPS@@
 
 ### Range crossings
 
 `make crossings` runs each block's shortest bench at the crossings of the specification's ranges
-that the sign-off corners leave out (`benches/crossings.toml`, drawn cells extracted; the mirror
-bench on its schematic, since it reads the V→I's threshold by name). Every block works at each:
+(`benches/crossings.toml`). The figures below are from the core before its diodes were stacked
+and before the two crossings of poly and MIM against the transistors became corners; they were
+not run again. Every block worked at each:
 
 | crossing | sensor slope, departure | worst tree path | least phase margin | mirror margin at 1.35 V | core f at VCTRL 1.015 V, pushing |
 |---|---|---|---|---|---|
 | ff, 125 C, 1.75 V, low R and C | 1.88 mV/K, 0.38 K | 0.49 kohm | 65.7 deg | 309 mV | 106.0 MHz, −1.53 % |
-| ff, 125 C, 1.85 V, high R and C | 1.89 mV/K, 0.51 K | 0.44 kohm | 74.5 deg | 438 mV | 74.2 MHz, −1.31 % |
-| ss, −40 C, 1.75 V, low R and C | 1.80 mV/K, 0.63 K | 1.06 kohm | 72.0 deg | 127 mV | 124.4 MHz, +0.98 % |
 | ss, 125 C, 1.75 V, high R and C | 1.81 mV/K, 0.25 K | 0.74 kohm | 73.4 deg | 244 mV | 73.3 MHz, −1.32 % |
 
-The core's frequency follows the product of poly resistance and MIM capacitance, so the passives
-move it against the transistors: with fast transistors and high passives the core runs at 74 MHz
-where ff_hot runs at 105 MHz, and code 63 (about 98 MHz by the tuning gain) cannot reach
-100 MHz there. That crossing is on the pending list (`crossings_range`); the others keep the
-working point inside the codes.
+The passive crossings are now the corners ss_cold_lowrc and ff_hot_highrc, where every row is
+signed off (above); with the coarse step, ff_hot_highrc calibrates at ICODE 27, COARSE 1.
 
 ## Running
 
@@ -283,20 +260,24 @@ failed is on the pending list `signoff/pending`.
 | `make test` | measurement tests, logic testbench, synthesis check, the layout, `signoff run` of every configuration in `signoff/`, then the pending list |
 | `make layout`, `make picture` | draw the core into `build/layout`; render `doc/core.png` |
 | `make drawn` | each drawn cell's own configuration |
-| `make blocks` | each block bench at tt, ss_cold and ff_hot, outside CI |
+| `make blocks` | each block bench at the five corners, outside CI |
 | `make grid` | the core on a VCTRL by temperature grid at each corner: S, step, tempco, needed slope |
-| `make ring_mismatch` | the ring bench over 20 mismatch samples at each corner |
-| `make range_mismatch` | `top` over 4 mismatch samples at ss_cold and ff_hot, with their codes |
+| `make ring_mismatch` | the ring bench over 16 mismatch samples at each corner |
+| `make yield` | `top` and `drift` over 16 mismatch samples each at ss_cold, ff_hot, ss_cold_lowrc and ff_hot_highrc, then the spread of the codes and the count of samples that miss (`model/yield_summary.py`) |
+| `make refs` | f's sensitivity to VREF and VCM at −40, 27 and 125 C, codes held, at tt, ss_cold and ff_hot |
+| `make startup_refs` | start-up with VREF and VCM rising from zero through a first-order source, at tt, ss_cold and ff_hot |
 | `make slope_table` | the slope bench at the five corners, two at a time, then the generator of the slope bounds for the decks and the RTL (about 30 min) |
 | `make logic`, `make synth` | the logic's testbenches on the model's table at tt; synthesis of moltro_cal with no latch |
 | `make ring_table` | the model bench at tt, copying its 27 C table to `tests/cases/ring_table_tt.txt` for the logic's testbench |
 | `make flow`, `make flow_picture` | the stock OpenROAD flow of moltro_cal at sky130hd with its timing; render `doc/moltro_cal.png` |
 | `make crossings` | block benches at the range crossings |
-| `make cosim` | the calibration through `rtl/moltro_cal.sv` in d_cosim on the whole circuit at tt, extracted core (about 45 min, outside CI) |
+| `make cosim` | the calibration through `rtl/moltro_cal.sv` in d_cosim on the whole circuit, extracted core, at `COSIM_CORNER` (tt unless given; about 45 min, outside CI) |
 | `.ci/run` | installs make and pytest, then `make test` |
 
-CI took 1148 s on a clean clone with an empty HOME on 8 cores, 630 s of it in the rows of `signoff
-run signoff/moltro.toml` and 476 s in its faults. `python3 doc/plots.py` writes the datasheet's
+CI took 2239 s on a clean clone with an empty HOME on 8 cores, 1322 s of it in the rows of
+`signoff run signoff/moltro.toml` and 875 s in its faults. Two single-thread cosim runs shared the
+machine during that run. That is over the 30 minutes that CI aims at, and it is on the pending
+list (`run_time`). `python3 doc/plots.py` writes the datasheet's
 plots from `signoff sim` folders, and needs matplotlib, which CI does not install.
 
 ### Calibration in the transistor benches
@@ -306,7 +287,7 @@ written in the deck's `.control` block (`benches/trim.inc`): a probe trial with 
 the index ring, and SCODE is the number of slope bounds (`benches/slope_table.inc`) at or below
 its count in a 4 us window; a coarse check at ICODE 48 sets COARSE where the clock runs slow
 there; pass 1, a 6-bit SAR on ICODE at that SCODE and COARSE; then the nearer of the two codes
-that bracket the result. PEN stays low in every other trial. `make cosim` runs the
+that bracket the result. There is no second pass, since SCODE is known before the search. PEN stays low in every other trial. `make cosim` runs the
 SystemVerilog itself on the transistors, outside CI (below).
 The probe trial counts the ring's tap from 5 to 15 ns with a 5 ps step and divides by 8: the
 ring's 30 ps edges run 9 % slow at a 100 ps step, and PCLK itself would need 50 ns more.
@@ -324,9 +305,13 @@ the drift without the control equation (`drift_fixed_pct`).
 ### Calibration through the logic on the transistors
 
 `make cosim` runs `rtl/moltro_cal.sv` in Icarus through ngspice's d_cosim on the whole circuit
-(the top bench's circuit, extracted core) at tt, 27 C, with a 10 MHz REFCLK, and releases reset
-at 1 us. The run of this circuit (`signoff sim signoff/moltro.toml cosim --corner tt`, 2643 s of
-analysis on one thread) gave:
+(the top bench's circuit, extracted core) with a 10 MHz REFCLK, and releases reset at 1 us.
+
+@@COSIM@@
+
+The run at tt below is from the circuit and logic before the index ring, the coarse step and the
+wired core (`signoff sim signoff/moltro.toml cosim --corner tt`, 2643 s of analysis on one
+thread); it was not run again on this circuit:
 
 | figure | cosim, tt, extracted core | model bench, tt, 27 C (signoff run in CI) |
 |---|---|---|
@@ -345,14 +330,14 @@ the model. At DONE the clock lies 0.077 % from its settled frequency.
 
 | bench | does | wall time in CI |
 |---|---|---|
-| top | whole circuit, calibrated at the corner's temperature; range runs at ICODE 0 with COARSE low and ICODE 63 with COARSE high | 84 to 124 s a run |
-| drift | calibrated at 27 C, codes held from −40 to 125 C, a fixed-VCTRL core beside it | 100 to 152 s a run, samples included |
-| push | calibrated at 1.8 V, codes held at 1.75 and 1.85 V, and EN held at 1.70 V | 86 to 117 s a run |
-| startup | forced codes, supply ramp from zero, f 2 us after the ramp against a run from the operating point; one run each at −40 and 125 C, both at a 200 ps step | 87 to 165 s a run |
-| pm | loop gain of A1 at each SCODE, A2 at codes 0, 32, 63, and A3, by double injection | 24 to 31 s |
-| model | command: sensor, DAC, chain and core runs at the corner, the model, the logic in Icarus on it at −40, 27 and 125 C, the whole circuit at the chosen codes, and the jitter estimate (`model/model_bench.py`) | 245 to 248 s a run |
+| top | whole circuit, calibrated at the corner's temperature; range runs at ICODE 0 with COARSE low and ICODE 63 with COARSE high | 181 to 201 s a run |
+| drift | calibrated at 27 C, codes held from −40 to 125 C, a fixed-VCTRL core beside it | 220 to 297 s a run, samples included |
+| push | calibrated at 1.8 V, codes held at 1.75 and 1.85 V, and EN held at 1.70 V | 179 to 236 s a run |
+| startup | forced codes, supply ramp from zero, f 2 us after the ramp against a run from the operating point; one run each at −40 and 125 C, both at a 200 ps step | 186 to 291 s a run |
+| pm | loop gain of A1 at each SCODE, A2 at codes 0, 32, 63, and A3 at COARSE low and high, by double injection | 36 to 62 s |
+| model | command: sensor, DAC, chain and core runs at the corner, the index ring, the model, the logic in Icarus on it at −40, 27 and 125 C, the whole circuit at the chosen codes, and the jitter estimate (`model/model_bench.py`) | 321 to 363 s a run |
 | logic | command, no corners: the logic's self-checking testbench on the model's table at tt, and the reset test (`tb/logic_bench.py`) | 5 s |
-| flow | command, no corners: the stock OpenROAD flow at sky130hd and the timing at the slow and fast corners (`flow/flow.py`) | 193 s |
+| flow | command, no corners: the stock OpenROAD flow at sky130hd and the timing at the slow and fast corners (`flow/flow.py`) | 214 s |
 | cosim | the whole circuit at tt with moltro_cal in Icarus through d_cosim: the code trace, DONE time, codes, and f at DONE and settled (`make cosim`, `model/cosim_post.py`) | 2643 s of analysis, outside CI |
 | slope | probe trial, coarse check and pass 1 at 27 C and SCODE 6, then every SCODE held over −40 to 125 C (`make slope_table`) | outside CI |
 | probe | the index ring alone, loaded as in the top: PCLK's frequency and 4 us count at −40, 27 and 125 C | outside CI |
@@ -365,14 +350,15 @@ the model. At DONE the clock lies 0.077 % from its settled frequency.
 | dac_step | DAC steps 31 to 32 and 0 to 63 loaded by A2: residual at 1 us, time to half an LSB | outside CI |
 | switch | on-resistance of each DAC tree level and of the slope taps over 0.5 to 1.4 V | outside CI |
 
-Wall times are each run's, in the CI run above, with eight simulations side by side. Each
-whole-circuit bench has 30 minutes, at least nine times its longest run here, so a run stays
-within a third of its limit on a machine three times slower.
+Wall times are each run's, in the CI run above, with eight simulations and two cosim runs side
+by side. Each whole-circuit bench has 30 minutes. The longest runs here exceed a ninth of that
+(200 s), so a machine three times slower could take more than a third of the limit; this is on
+the pending list (`run_time`).
 
 ## Design records
 
-- `doc/design_review.rst`: the plan's review and the review of the first circuit, each case
-  with its test and latest result.
+- `doc/design_review.rst`: the plan's review and the reviews of the first and the signed-off
+  circuit, each case with its test and latest result.
 - `doc/datasheet.md`: the integrator's guide, with every row at every corner and the plots.
 - `model/README.md`: the model of errors and noise, its bench and its figures.
 - `doc/failures.md`: design failures met, with cause and fix.
