@@ -25,7 +25,8 @@ TARGET_MHZ = 100.0
 # Plot size: 640 x 400 pixels
 FIGSIZE = (6.4, 4.0)
 DPI = 100
-CORNER_COLOURS = {"tt": "tab:green", "ss_cold": "tab:blue", "ff_hot": "tab:red"}
+CORNER_COLOURS = {"tt": "tab:green", "ss_cold": "tab:blue", "ff_hot": "tab:red", "ss_cold_lowrc": "tab:purple",
+                  "ff_hot_highrc": "tab:orange"}
 
 
 class PlotError(Exception):
