@@ -76,52 +76,52 @@ Rows of the specification read `cal_err_pct`, `done_us`, `agree_pct` and `jitter
 
 ## Results
 
-Each figure comes from one run of the bench a corner, `signoff sim signoff/moltro.toml model
---corner C` (tt from `make ring_table`), with the drawn core extracted, the sensor, DAC, chain
-and index ring on their schematics. The runs at ss_cold_lowrc and ff_hot_highrc took the slope
-bounds 190, 208, 226, 244, 261, 279, 325, the others the generated ones (`make slope_table`: 0,
-0, 226, 244, 261, 279, 325), which give the same SCODE for every count from 208 up, and the
-counts here run from 214 to 370. The model and the logic give the calibration figures,
-the transistors give `agree_pct` and the probe's PCLK, and the jitter is the estimate below.
+Each figure comes from the model bench in the CI run that the main guide's Results name (`signoff
+run signoff/moltro.toml` on a clean clone), with the drawn sensor and core extracted and the DAC,
+chain and index ring on their schematics, and the generated slope bounds (0 226 244 261 279 325
+2047 on the ladder k = 0.37 + 0.045 SCODE). The model and the logic give the calibration figures,
+the transistors give `agree_pct` and the index ring's PCLK, and the jitter is the estimate below.
 
 | figure | tt | ss_cold | ff_hot | ss_cold_lowrc | ff_hot_highrc |
 |---|---|---|---|---|---|
 | PCLK at −40 / 27 / 125 C, MHz (transistors) | 73.07 / 71.91 / 70.39 | 54.96 / 54.35 / 53.51 | 92.34 / 90.76 / 88.57 | 54.96 / 54.35 / 53.51 | 92.34 / 90.76 / 88.57 |
-| probe count at −40 / 27 / 125 C | 292 / 288 / 282 | 220 / 218 / 214 | 370 / 363 / 354 | 220 / 218 / 214 | 370 / 363 / 354 |
-| SCODE, COARSE | 6, 0 | 2, 1 | 7, 0 | 2, 0 | 7, 1 |
-| ICODE after calibration at −40 / 27 / 125 C | 31 / 31 / 32 | 32 / 30 / 32 | 11 / 12 / 11 | 20 / 18 / 18 | 27 / 27 / 29 |
-| `cal_err_pct` (row 1 %) | 0.57 % | 0.20 % | 0.44 % | 0.58 % | 0.20 % |
-| `done_us` (row 50 us) | 36.5 | 36.5 | 36.5 | 36.5 | 35.6 |
-| drift after calibration at −40 / 27 / 125 C (3 %) | 0.28 / 0.42 / 0.52 % | 1.52 / 1.54 / 1.59 % | 0.84 / 0.79 / 0.45 % | 2.12 / 1.94 / 1.64 % | 1.45 / 1.11 / 1.63 % |
-| drift from 27 C at the least-drift SCODE (its code) | 0.42 % (6) | 1.53 % (2) | 0.79 % (7) | 1.30 % (1) | 1.09 % (7) |
-| `agree_pct` (row 1 %) | 0.044 % | 0.031 % | 0.030 % | 0.043 % | 0.032 % |
-| `jitter_ps`, estimate (stretch row 5 ps) | 20.1 | 19.0 | 21.8 | 22.4 | 17.7 |
-| control path, ring stages, estimate | 15.0, 13.4 ps | 12.6, 14.2 ps | 17.0, 13.7 ps | 16.5, 15.2 ps | 12.8, 12.3 ps |
-| error before calibration, worst over −40 to 125 C and at 27 C | 0.67 %, +0.63 % | 21.5 %, −17.9 % | 23.8 %, +21.6 % | 18.8 %, +15.8 % | 14.9 %, −14.1 % |
-| COARSE step at VCTRL, 27 C | 196.2 mV, 23.97 codes | 196.1 mV, 23.97 codes | 196.2 mV, 23.97 codes | 196.0 mV, 23.99 codes | 196.2 mV, 23.95 codes |
+| index count at −40 / 27 / 125 C | 292 / 288 / 282 | 220 / 218 / 214 | 370 / 363 / 354 | 220 / 218 / 214 | 370 / 363 / 354 |
+| SCODE, COARSE | 5, 0 | 1, 1 | 6, 0 | 1, 0 | 6, 1 |
+| ICODE after calibration at −40 / 27 / 125 C | 32 / 31 / 31 | 34 / 32 / 33 | 9 / 10 / 10 | 21 / 20 / 20 | 26 / 26 / 27 |
+| `cal_err_pct` (row 1 %) | 0.31 % | 0.33 % | 0.61 % | 0.53 % | 0.32 % |
+| `done_us` (row 50 us) | 36.5 | 41.8 | 36.5 | 36.5 | 35.6 |
+| drift after calibration at −40 / 27 / 125 C (3 %) | 0.87 / 0.62 / 0.81 % | 1.33 / 1.29 / 1.05 % | 0.58 / 0.57 / 0.40 % | 1.96 / 1.62 / 1.55 % | 0.86 / 0.74 / 0.93 % |
+| drift from 27 C at the least-drift SCODE (its code) | 0.58 % (5) | 1.29 % (1) | 0.57 % (6) | 1.16 % (0) | 0.42 % (7) |
+| `agree_pct` (row 1 %) | 0.082 % | 0.046 % | 0.093 % | 0.064 % | 0.080 % |
+| `jitter_ps`, estimate (stretch row 5 ps) | 16.2 | 15.6 | 18.2 | 18.2 | 14.5 |
+| control path, ring stages, estimate | 11.0, 11.8 ps | 8.5, 13.1 ps | 13.6, 12.2 ps | 11.9, 13.8 ps | 9.5, 11.0 ps |
+| error before calibration, worst over −40 to 125 C and at 27 C | 1.64 %, +0.60 % | 22.8 %, −18.8 % | 23.8 %, +22.7 % | 18.0 %, +13.0 % | 13.3 %, −12.9 % |
+| COARSE step at VCTRL, 27 C | 196.2 mV, 23.97 codes | 196.1 mV, 23.97 codes | 196.2 mV, 23.97 codes | 196.0 mV, 23.98 codes | 196.2 mV, 23.95 codes |
 | VCTRL step time constant; DAC kick, its time constant | 32.3 ns; 8.1 codes, 273 ns | 36.0 ns; 9.1 codes, 267 ns | 29.0 ns; 8.1 codes, 248 ns | 23.6 ns; 9.2 codes, 190 ns | 43.9 ns; 8.5 codes, 336 ns |
-| `offset_whatif_drift_pct` | 0.45 % | 1.53 % | 0.79 % | 1.94 % | 1.13 % |
+| `offset_whatif_drift_pct` | 0.61 % | 1.28 % | 0.56 % | 1.62 % | 0.73 % |
 
-The probe's count reads the transistor corner, so ss_cold and ss_cold_lowrc count alike and take
+The index count reads the transistor corner, so ss_cold and ss_cold_lowrc count alike and take
 the ss slope, and ff_hot and ff_hot_highrc the ff slope: the design review's case R9 (drift
-5.26 % and 3.59 % with the former table, by ICODE) now reads 2.12 % and 1.64 % at worst. COARSE
-takes the codes back from the ends: ss_cold calibrates at ICODE 30 to 32 at COARSE 1 (54 to 56
-at COARSE 0 before), ff_hot_highrc at 27 to 29 at COARSE 1 (57 before).
+5.26 % and 3.59 % with the former table, by ICODE) now reads 1.96 % and 0.93 % at worst over
+the three calibration temperatures. COARSE takes the codes back from the ends: ss_cold calibrates
+at ICODE 32 to 34 at COARSE 1, ff_hot_highrc at 26 to 27 at COARSE 1 (57 before).
 
 The DAC's kick at VCTRL is larger than at VDAC (the dac_step bench: 5 LSB, 0.27 us), about 8 to
-9 codes at its start, and the ring model carries it into every calibration above.
+9 codes at its start, and the ring model carries it into every calibration above. The ring
+stages' part of the jitter comes from the ring's schematic, since the drawn core is extracted as
+one cell and no extracted ring of its own exists.
 
-The bench's wall time in these runs was 270 to 293 s, two runs side by side beside other
-simulations. The index ring's deck takes 35 to 38 s at a 2 ps step (below), and the whole
-circuit at the three codes about 25 s more than before, since the top now holds the index ring.
-The sized core runs give back 25 to 40 s. Side by side at tt, the bench before the index ring took
-236 s and this one 281 s: 39 s of index ring, 33 s more of whole circuit, 32 s less of core.
+The bench took 321 to 363 s of wall time (293 to 325 s of CPU) in that CI run, eight runs and two
+cosim runs side by side, over a ninth of its 38 minutes (pending: run_time). The index ring's deck
+takes 35 to 38 s at a 2 ps step, and the whole circuit at the three codes about 25 s more than
+before, since the top now holds the index ring.
 
 The planted fault `tests/faults/dac_d5_swap.patch` swaps the DAC tree's D5 select lines. The
 SAR then stays in the half of the string that D5 high selects, and the bench reports
-`dac_monotonic = 0`. In the CI run's fault pass on the logic before the index ring, `cal_err_pct` reads 20.3 % at ss_cold and
-3.84 % at tt, where the calibrations end with ERR high, so the calibration row fails. At ff_hot
-(0.29 %) the taps needed lie in the reachable half and the row still holds there.
+`dac_monotonic = 0`. In the CI run's fault pass, `cal_err_pct` reads 39.9 % at ss_cold_lowrc and
+2.17 % at ss_cold, where the calibrations end with ERR high, so the calibration row fails. At tt
+(0.40 %), ff_hot (0.36 %) and ff_hot_highrc (0.31 %) the taps needed lie in the reachable half
+and the row still holds there.
 
 ## Jitter estimate
 
