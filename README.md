@@ -231,7 +231,17 @@ of mismatch (at most 1.48 % of f, 1.2 to 1.9 codes) and two spare codes.
 
 @@YIELD@@
 
-@@STEPS@@
+One code stays within the 0.6 to 1.3 % that the range asks at every corner and calibration
+temperature. The core's tuning gain at its 100 MHz working point, and the step of one 8.2 mV
+code that it gives (`make grid`, extracted core):
+
+| corner | S at −40 / 27 / 125 C | one code at −40 / 27 / 125 C |
+|---|---|---|
+| tt | 1.15 / 1.13 / 1.07 /V | 0.95 / 0.93 / 0.88 % |
+| ss_cold | 0.94 / 0.95 / 0.89 /V | 0.77 / 0.78 / 0.73 % |
+| ff_hot | 1.26 / 1.25 / 1.23 /V | 1.03 / 1.03 / 1.01 % |
+| ss_cold_lowrc | 1.38 / 1.37 / 1.47 /V | 1.14 / 1.13 / 1.21 % |
+| ff_hot_highrc | 0.93 / 0.90 / 0.87 /V | 0.77 / 0.74 / 0.72 % |
 
 ### Range crossings
 
