@@ -197,7 +197,7 @@ sensor and the core, mirror, ring and buffer as one wired cell; before it the fo
      - The references are ideal in every bench, and the datasheet does not give f's sensitivity to them
      - medium
      - The datasheet gives f's sensitivity to VREF and VCM; a start-up bench raises VREF and VCM from zero through a first-order source of 0.4 us with the supply ramp
-     - ``make refs``: f moves +0.14 %/mV with VREF and -0.07 %/mV with VCM at tt (refs bench, schematic chain, extracted core; README); ``make startup_refs``: see the README
+     - ``make refs`` (refs bench at tt, extracted core, codes held after calibration at 27 C): f moves +0.129 / +0.132 / +0.130 %/mV with VREF and -0.061 / -0.061 / -0.058 %/mV with VCM at -40 / 27 / 125 C, given in the datasheet; ``startup_refs`` at tt (signoff sim, extracted core, forced ICODE 32, SCODE 6): with VREF and VCM rising from zero through 0.4 us, f lies 0.20 % (-40 C) and 0.28 % (125 C) from final 2 us after the supply ramp, against 0.005 and 0.009 % with ideal references (startup row, CI run), inside the 1 % row; ss_cold and ff_hot not run
 
    * - R14
      - With no REFCLK, DONE and ERR both stay low for ever

@@ -199,13 +199,26 @@ two spare codes. @@YIELDDS@@
 | start-up: error from final 2 us after the ramp, worst of −40 and 125 C | 0.009 % | 0.078 % | 0.057 % | | | startup, extracted core |
 | pushing, 1.75 to 1.85 V at 27 C, codes held | 0.68 % | 0.35 % | 0.53 % | 0.20 % | 1.17 % | push, extracted core |
 
+With VREF and VCM rising from zero with the supply, each through a first-order source of 0.4 us,
+the clock lies 0.20 % (−40 C) and 0.28 % (125 C) from its final frequency 2 us after the supply
+ramp at tt, against 0.005 and 0.009 % with references already settled (startup_refs bench, tt,
+extracted core, one run each; not run at the other corners). A reference that settles more slowly
+delays the clock by the time it takes to come within about 7 mV of its final level (1 %).
+
 ### Sensitivity to the references
 
 VCTRL follows VREF through the DAC and the sensor, and VCM through the chain's weights, so the
 references' accuracy shows in f after calibration. The table gives the change of f in percent
 per millivolt with the codes held after calibration at 27 C (refs bench, extracted core).
 
-@@REFS@@
+| reference | at −40 C | at 27 C | at 125 C |
+|---|---|---|---|
+| VREF (1.40 V) | +0.129 %/mV | +0.132 %/mV | +0.130 %/mV |
+| VCM (0.70 V) | −0.061 %/mV | −0.061 %/mV | −0.058 %/mV |
+
+These are at tt, calibrated at ICODE 31, SCODE 5, COARSE 0 (`make refs`, one corner run, tt).
+A reference that moves by 1 mV over temperature therefore adds about 0.13 % of drift through
+VREF, and a VREF that is 10 mV off at calibration is calibrated out, but its drift is not.
 
 ### Jitter
 
