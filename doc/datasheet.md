@@ -203,7 +203,7 @@ With VREF and VCM rising from zero with the supply, each through a first-order s
 the clock lies 0.20 % (−40 C) and 0.28 % (125 C) from its final frequency 2 us after the supply
 ramp at tt, against 0.005 and 0.009 % with references already settled (startup_refs bench, tt,
 extracted core, one run each; not run at the other corners). A reference that settles more slowly
-delays the clock by the time it takes to come within about 7 mV of its final level (1 %).
+delays the clock by the time it takes to come within about 8 mV of its final level (1 % of f).
 
 ### Sensitivity to the references
 
