@@ -11,6 +11,8 @@ from pathlib import Path
 # Limits of the specification's rows that each sample is held to
 FUNCTION_PCT = 1.0
 DRIFT_PCT = 3.0
+# Codes that COARSE adds to ICODE, so that the two ranges read as one scale
+COARSE_CODES = 24
 # Figures each sample's logs must hold, by bench
 NEEDED = {
     "top": ("icode", "scode", "coarse", "freq_err_pct", "step_pct"),
@@ -65,6 +67,7 @@ def end_code(figures):
 def summarise(top, drift):
     """Spread of the codes and the samples that miss, over both benches' samples."""
     codes = [figures["icode"] for figures in top.values()]
+    scale = [figures["icode"] + COARSE_CODES * figures["coarse"] for figures in top.values()]
     misses = {"err": [], "function": [], "drift": []}
     for sample, figures in top.items():
         if end_code(figures):
@@ -77,7 +80,9 @@ def summarise(top, drift):
     return {
         "icode_min": min(codes),
         "icode_max": max(codes),
-        "icode_sigma": statistics.stdev(codes) if len(codes) > 1 else 0.0,
+        "scale_min": min(scale),
+        "scale_max": max(scale),
+        "scale_sigma": statistics.stdev(scale) if len(scale) > 1 else 0.0,
         "scodes": sorted({int(figures["scode"]) for figures in top.values()}),
         "coarse_high": sum(1 for figures in top.values() if figures["coarse"] >= 0.5),
         "worst_err_pct": max(abs(figures["freq_err_pct"]) for figures in top.values()),
@@ -102,8 +107,9 @@ def main(argv):
         print(f"yield: {error}", file=sys.stderr)
         return 1
     misses = summary["misses"]
-    print(f"{args.corner}: ICODE {summary['icode_min']:.0f}..{summary['icode_max']:.0f} "
-          f"(sigma {summary['icode_sigma']:.2f}), SCODE {','.join(map(str, summary['scodes']))}, "
+    print(f"{args.corner}: ICODE {summary['icode_min']:.0f}..{summary['icode_max']:.0f}, "
+          f"ICODE + {COARSE_CODES} COARSE {summary['scale_min']:.0f}..{summary['scale_max']:.0f} "
+          f"(sigma {summary['scale_sigma']:.2f}), SCODE {','.join(map(str, summary['scodes']))}, "
           f"COARSE high in {summary['coarse_high']} of {args.samples}, "
           f"worst error {summary['worst_err_pct']:.2f} %, worst drift {summary['worst_drift_pct']:.2f} %")
     for kind, what in (("err", "ended at an end code (ERR)"), ("function", f"outside +-{FUNCTION_PCT:g} %"),

@@ -43,7 +43,8 @@ def test_summary_spread_and_misses(runs):
     top, drift = runs
     summary = ys.summarise(ys.read_samples(top, "top", "ss_cold", 2), ys.read_samples(drift, "drift", "ss_cold", 2))
     assert (summary["icode_min"], summary["icode_max"]) == (40, 63)
-    assert summary["icode_sigma"] == pytest.approx(16.263, abs=1e-3)
+    assert (summary["scale_min"], summary["scale_max"]) == (64, 87)
+    assert summary["scale_sigma"] == pytest.approx(16.263, abs=1e-3)
     assert summary["scodes"] == [2, 3]
     assert summary["coarse_high"] == 2
     assert summary["worst_err_pct"] == pytest.approx(1.4)

@@ -232,7 +232,26 @@ The coarse step, a ratio of poly resistors, lifts VCTRL by 196.3 / 196.2 / 195.9
 codes stay within ICODE 9 to 34 (model with the logic, CI), so each end keeps more than 3 sigma
 of mismatch (at most 1.48 % of f, 1.2 to 1.9 codes) and two spare codes.
 
-@@YIELD@@
+### Yield run
+
+`make yield` calibrates 16 mismatch samples each of `top` (at the corner's temperature) and
+`drift` (at 27 C) at the four outer corners, extracted core, and counts the samples that end with
+ERR (an end code more than half a step off), outside ±1 % or over 3 % of drift
+(`model/yield_summary.py`). The step from one range to the other reads as one scale, ICODE plus
+24 when COARSE is high. Runs made with `signoff sim ... --samples 16` at each corner:
+
+| corner | ICODE (COARSE) | ICODE + 24 COARSE, sigma | SCODE | worst error | worst drift | ERR, outside ±1 %, drift over 3 % |
+|---|---|---|---|---|---|---|
+| ss_cold | 30 to 38 (high in 16) | 54 to 62, 2.45 | 1 | 0.36 % | 1.89 % | 0, 0, 0 of 16 |
+| ff_hot | 7 to 13 (low in 16) | 7 to 13, 1.93 | 6 | 0.48 % | 1.02 % | 0, 0, 0 of 16 |
+| ss_cold_lowrc | 19 to 25 (low in 16) | 19 to 25, 1.89 | 1 | 0.47 % | not run | 0, 0 of 16; drift not run |
+| ff_hot_highrc | 25 to 30 (high in 14), 47 (low in 2) | 47 to 54, 2.23 | 6 | 0.33 % | not run | 0, 0 of 16; drift not run |
+
+Every sample calibrated within 0.48 % of 100 MHz and none ended with ERR. Two samples at
+ff_hot_highrc counted fast at ICODE 48 and stayed at COARSE low, where they calibrated at code 47;
+the coarse step's overlap keeps them inside the codes. The lowest code, 7 at ff_hot, leaves
+7 codes (3.6 sigma) below it. The drift samples at ss_cold_lowrc and ff_hot_highrc were not run
+(pending: yield).
 
 One code stays within the 0.6 to 1.3 % that the range asks at every corner and calibration
 temperature. The core's tuning gain at its 100 MHz working point, and the step of one 8.2 mV
@@ -320,7 +339,9 @@ the drift without the control equation (`drift_fixed_pct`).
 `make cosim` runs `rtl/moltro_cal.sv` in Icarus through ngspice's d_cosim on the whole circuit
 (the top bench's circuit, extracted core) with a 10 MHz REFCLK, and releases reset at 1 us.
 
-@@COSIM@@
+The runs at ss_cold and ff_hot on this circuit (`make cosim COSIM_CORNER=ss_cold`, and
+`ff_hot`) were started on a machine loaded with other simulations and had given no result after
+100 minutes; they are on the pending list (`cosim_corners`).
 
 The run at tt below is from the circuit and logic before the index ring, the coarse step and the
 wired core (`signoff sim signoff/moltro.toml cosim --corner tt`, 2643 s of analysis on one

@@ -161,7 +161,11 @@ Every case stays within the 3 % row; the worst, 1.96 %, is ss_cold_lowrc calibra
 
 ### Calibration through the logic on the transistors
 
-@@COSIMDS@@
+The same SystemVerilog logic, run in Icarus through ngspice's d_cosim on the whole circuit
+(`make cosim`, extracted core), was last run at tt on the circuit before the index ring and the
+coarse step: ICODE 31, SCODE 6, no ERR, DONE 28.91 us after reset release, and 99.679 MHz
+(−0.32 %) once settled, the model's codes. Runs on this circuit at ss_cold and ff_hot have given
+no result yet; they are on the pending list.
 
 ### Error before calibration
 
@@ -189,7 +193,9 @@ Each figure comes from the top bench at the corner's temperature in the CI run (
 The coarse step lifts VCTRL by 24 codes, so the two ranges overlap and together span 88 codes.
 Calibrated at −40, 27 and 125 C, the five corners use ICODE 9 to 34 (model with the logic), and
 sigma of f from mismatch is at most 1.48 % (1.2 to 1.9 codes), so each end keeps three sigma and
-two spare codes. @@YIELDDS@@
+two spare codes. Sixteen mismatch samples at each of the four outer corners all
+calibrate within 0.48 % of 100 MHz with no ERR, at codes 7 to 38 (`make yield`, extracted core;
+the main guide gives the table).
 
 ### Power, start-up and pushing
 
