@@ -93,8 +93,12 @@ from exploratory runs of those versions, which were not kept.
 - **The stacked diodes changed the core's temperature slope** at a fixed VCTRL from -0.146 to
   -0.117 %/K at tt (ring bench, extracted), since the stacked units see body effect and a
   different channel-length modulation than the single sources. Fix: the MIM load was re-centred
-  to 2.41 um square (100.61 MHz at VCTRL 1.015 V, tt), and the slope bounds and the model's tables
-  were generated again from the new core.
+  to 2.41 um square (100.61 MHz at VCTRL 1.015 V, tt). With the old ladder (k = 0.46 + 0.04
+  SCODE) the ss corners then wanted less than SCODE 0 (drift 1.83 % at ss_cold and 2.39 % at
+  ss_cold_lowrc at SCODE 0, still falling), and the model's drift at tt with the old table rose to
+  4.45 % calibrated at 125 C. Fix: the ladder re-tapped to k = 0.37 + 0.045 SCODE, and the slope
+  bounds and the model's tables generated again; every corner's least drift now lies inside the
+  ladder (make slope_table, extracted).
 - **The benches' kick of the ring missed the drawn core.** The `.ic` on the ring's stage-1 node
   named `xring.n1out`, which the core extracted as one cell calls `xring_n1out`; ngspice only
   warns of an `.ic` on a missing node, and signoff voids such a run. Fix: every deck holds the
@@ -212,8 +216,8 @@ from exploratory runs of those versions, which were not kept.
 - **The index ring made every whole-circuit run slower.** The model bench's transistor deck went
   from 55 to 88 s at tt and its operating points from 11 to 21 s, since the top now holds 31 more
   stages and three flops even while PEN is low. Fix: the model's core grid runs are sized from the
-  27 C row, which gives back about 32 s; the whole-circuit benches stay within their budgets
-  (README, Benches).
+  27 C row, which gives back about 32 s. The whole-circuit runs still took 198 to 297 s in CI,
+  over a ninth of their minutes, and this stays on the pending list (run_time).
 
 - **The chain's offset is over its budget.** Over 20 mismatch samples at tt the offset at VCTRL
   spreads sigma 8.84 mV (chain bench, schematic), against 8 mV, and each op-amp's share was budgeted
