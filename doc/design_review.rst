@@ -179,7 +179,7 @@ sensor and the core, mirror, ring and buffer as one wired cell; before it the fo
      - The codes leave no room for the mismatch tails: ff_hot_highrc calibrates at ICODE 57, and ±3 sigma reaches codes 62.4 and 3.0
      - high
      - A coarse step, COARSE, raises VCTRL by 196 mV (24 codes, a ratio of poly resistors at A3's summing node); the logic counts ICODE 48 at COARSE 0 before the search and sets COARSE where it runs slow. Mismatch cut by the diode rows of R12
-     - ``chain`` (tt, schematic): coarse step 196.3 / 196.2 / 195.9 mV at -40 / 27 / 125 C. ``top`` (signoff run in CI, extracted core) calibrates at ICODE 31 COARSE 0 (tt), 34 COARSE 1 (ss_cold), 10 COARSE 0 (ff_hot), 22 COARSE 0 (ss_cold_lowrc), 27 COARSE 1 (ff_hot_highrc); one code 0.92, 0.77, 0.96, 1.09, 0.68 %. ``model`` calibrated at -40, 27 and 125 C: ICODE 9 to 34 over all five corners. With sigma of f at most 1.48 % (R12), about 1.2 to 1.9 codes, the lowest code (9, ff_hot at -40 C) leaves 3 sigma and 2 spare codes. ``make yield`` (16 samples a corner, extracted core): ss_cold ICODE 30 to 38 at COARSE high, ff_hot 7 to 13, ss_cold_lowrc 19 to 25, ff_hot_highrc 25 to 30 high and 47 low; every sample within 0.48 % and none with ERR; drift at most 1.89 % (ss_cold) and 1.02 % (ff_hot), the drift samples at the two other corners not run (pending: yield)
+     - ``chain`` (tt, schematic): coarse step 196.3 / 196.2 / 195.9 mV at -40 / 27 / 125 C. ``top`` (signoff run in CI, extracted core) calibrates at ICODE 31 COARSE 0 (tt), 34 COARSE 1 (ss_cold), 10 COARSE 0 (ff_hot), 22 COARSE 0 (ss_cold_lowrc), 27 COARSE 1 (ff_hot_highrc); one code 0.92, 0.77, 0.96, 1.09, 0.68 %. ``model`` calibrated at -40, 27 and 125 C: ICODE 9 to 34 over all five corners. With sigma of f at most 1.48 % (R12), about 1.2 to 1.9 codes, the lowest code (9, ff_hot at -40 C) leaves 3 sigma and 2 spare codes. ``make yield`` (16 samples a corner, extracted core): ss_cold ICODE 30 to 38 at COARSE high, ff_hot 7 to 13, ss_cold_lowrc 19 to 25, ff_hot_highrc 25 to 30 high and 47 low; every sample within 0.48 % and none with ERR; drift at most 1.89 % (ss_cold), 1.02 % (ff_hot) and 2.38 % (ss_cold_lowrc), the drift samples at ff_hot_highrc not run (pending: yield)
 
    * - R11
      - The model's settling lag leaves out the DAC's kick after a code step, and the logic's ring model runs with about 30 ns where the kick lasts 0.27 us

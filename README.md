@@ -244,14 +244,13 @@ ERR (an end code more than half a step off), outside ±1 % or over 3 % of drift
 |---|---|---|---|---|---|---|
 | ss_cold | 30 to 38 (high in 16) | 54 to 62, 2.45 | 1 | 0.36 % | 1.89 % | 0, 0, 0 of 16 |
 | ff_hot | 7 to 13 (low in 16) | 7 to 13, 1.93 | 6 | 0.48 % | 1.02 % | 0, 0, 0 of 16 |
-| ss_cold_lowrc | 19 to 25 (low in 16) | 19 to 25, 1.89 | 1 | 0.47 % | not run | 0, 0 of 16; drift not run |
+| ss_cold_lowrc | 19 to 25 (low in 16) | 19 to 25, 1.89 | 1 | 0.47 % | 2.38 % | 0, 0, 0 of 16 |
 | ff_hot_highrc | 25 to 30 (high in 14), 47 (low in 2) | 47 to 54, 2.23 | 6 | 0.33 % | not run | 0, 0 of 16; drift not run |
 
 Every sample calibrated within 0.48 % of 100 MHz and none ended with ERR. Two samples at
 ff_hot_highrc counted fast at ICODE 48 and stayed at COARSE low, where they calibrated at code 47;
 the coarse step's overlap keeps them inside the codes. The lowest code, 7 at ff_hot, leaves
-7 codes (3.6 sigma) below it. The drift samples at ss_cold_lowrc and ff_hot_highrc were not run
-(pending: yield).
+7 codes (3.6 sigma) below it. The drift samples at ff_hot_highrc have not been run (pending: yield).
 
 One code stays within the 0.6 to 1.3 % that the range asks at every corner and calibration
 temperature. The core's tuning gain at its 100 MHz working point, and the step of one 8.2 mV
