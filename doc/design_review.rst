@@ -204,3 +204,9 @@ sensor and the core, mirror, ring and buffer as one wired cell; before it the fo
      - medium
      - A ring-domain watch raises ERR when no REFCLK edge arrives within 256 ring cycles (16 REFCLK periods at 160 MHz, 6.4 us at 40 MHz); it clears at the next REFCLK edge and is masked in forced mode
      - ``logic`` bench: with REFCLK absent ERR rises 2.56 us after reset release, and 2.64 us after REFCLK stops following DONE; forced mode still works, and a calibration runs when REFCLK returns. Failures 0
+
+   * - R15
+     - Pushing named no reference; the drift claim no corner (sf misses 3 %); ring_clk's 185.6 MHz was called above every code
+     - low
+     - Those three texts corrected; constraint unchanged
+     - No run: documents only; CI green on a clean clone

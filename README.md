@@ -157,7 +157,7 @@ transistors. The datasheet (`doc/datasheet.md`) gives the same figures for the i
 | drift over −40 to 125 C from the 27 C calibration | 3 % | 0.64 % | 1.32 % | 0.55 % | 1.67 % | 0.79 % | drift |
 | drift_mismatch, 12 samples at tt, each with its own codes | 3 % | 0.38 to 1.16 % | | | | | drift |
 | drift_stretch (gates nothing) | 1.5 % | 0.64 % | 1.32 % | 0.55 % | 1.67 % (missed) | 0.79 % | drift |
-| push, 1.75 to 1.85 V at 27 C | 2 % | 0.68 % | 0.35 % | 0.53 % | 0.20 % | 1.17 % | push |
+| push: departure from f at 1.80 V over 1.75 to 1.85 V at 27 C, calibrated at 1.80 V | 2 % | 0.68 % | 0.35 % | 0.53 % | 0.20 % | 1.17 % | push |
 | phase_margin, least of A1 to A3 | 55 deg | 74.2 | 79.8 | 66.1 | 72.0 | 74.5 | pm |
 | startup, worst of −40 and 125 C | 1 % | 0.009 % | 0.078 % | 0.057 % | | | startup |
 | power | 1 mW | 0.326 mW | | | | | top |
@@ -365,7 +365,7 @@ the model. At DONE the clock lies 0.077 % from its settled frequency.
 |---|---|---|
 | top | whole circuit, calibrated at the corner's temperature; range runs at ICODE 0 with COARSE low and ICODE 63 with COARSE high | 181 to 201 s a run |
 | drift | calibrated at 27 C, codes held from −40 to 125 C, a fixed-VCTRL core beside it | 220 to 297 s a run, samples included |
-| push | calibrated at 1.8 V, codes held at 1.75 and 1.85 V, and EN held at 1.70 V | 179 to 236 s a run |
+| push | calibrated at 1.80 V, then f at 1.75 and 1.85 V with the codes held, as a departure from f at 1.80 V; EN held at 1.70 V | 179 to 236 s a run |
 | startup | forced codes, supply ramp from zero, f 2 us after the ramp against a run from the operating point; one run each at −40 and 125 C, both at a 200 ps step | 186 to 291 s a run |
 | pm | loop gain of A1 at each SCODE, A2 at codes 0, 32, 63, and A3 at COARSE low and high, by double injection | 36 to 62 s |
 | model | command: sensor, DAC, chain and core runs at the corner, the index ring, the model, the logic in Icarus on it at −40, 27 and 125 C, the whole circuit at the chosen codes, and the jitter estimate (`model/model_bench.py`) | 321 to 363 s a run |

@@ -5,8 +5,12 @@ ring oscillator runs from a control voltage that a PTAT sensor and three op-amps
 equation VCTRL = VDAC + k(VS − VCM), so the ring's slow-down with temperature is cancelled. At
 start-up the calibration logic `moltro_cal` counts the ring against a 10 MHz reference, trims the
 intercept code ICODE by successive approximation, and takes the slope code SCODE from a table
-indexed by the count of an index ring whose frequency reads the transistor corner alone. You get a rail-to-rail clock within 1 % of 100 MHz after calibration, and
-within 3 % from −40 to 125 C with the codes held, without a factory trim.
+indexed by the count of an index ring whose frequency reads the transistor corner alone. You get
+a rail-to-rail clock within 1 % of 100 MHz after calibration, and within 3 % from −40 to 125 C
+with the codes held, without a factory trim, at the five corners of the Results. At the skewed
+corner sf (slow NMOS, fast PMOS, 1.80 V, typical poly and MIM) the 3 % drift is missed: the index
+ring is an inverter ring, so it reads the mean of NMOS and PMOS strength and gives sf the slope
+code of tt. The specification binds drift at typical, slow and fast transistors only.
 
 ## Design
 
@@ -124,7 +128,7 @@ Every figure in this table comes from `signoff run signoff/moltro.toml` in CI on
 | drift over −40 to 125 C from the 27 C calibration | 3 % | 0.64 % | 1.32 % | 0.55 % | 1.67 % | 0.79 % | drift, extracted core |
 | drift_mismatch, 12 samples, each with its own codes | 3 % | 0.38 to 1.16 % | | | | | drift, extracted core |
 | drift_stretch (gates nothing) | 1.5 % | 0.64 % | 1.32 % | 0.55 % | 1.67 % (missed) | 0.79 % | drift, extracted core |
-| push, 1.75 to 1.85 V at 27 C | 2 % | 0.68 % | 0.35 % | 0.53 % | 0.20 % | 1.17 % | push, extracted core |
+| push: departure from f at 1.80 V over 1.75 to 1.85 V at 27 C, calibrated at 1.80 V | 2 % | 0.68 % | 0.35 % | 0.53 % | 0.20 % | 1.17 % | push, extracted core |
 | phase_margin, least of the three op-amps | 55 deg | 74.2 | 79.8 | 66.1 | 72.0 | 74.5 | pm, schematic |
 | startup, worst of −40 and 125 C | 1 % | 0.009 % | 0.078 % | 0.057 % | | | startup, extracted core |
 | power at 27 C, 1.8 V | 1 mW | 0.326 mW | | | | | top, extracted core |
@@ -203,7 +207,11 @@ the main guide gives the table).
 |---|---|---|---|---|---|---|
 | power at the corner, from VDD, VREF and VCM | 0.326 mW | 0.277 mW | 0.417 mW | 0.309 mW | 0.372 mW | top, extracted core |
 | start-up: error from final 2 us after the ramp, worst of −40 and 125 C | 0.009 % | 0.078 % | 0.057 % | | | startup, extracted core |
-| pushing, 1.75 to 1.85 V at 27 C, codes held | 0.68 % | 0.35 % | 0.53 % | 0.20 % | 1.17 % | push, extracted core |
+| pushing: departure from f at 1.80 V over 1.75 to 1.85 V at 27 C, calibrated at 1.80 V, codes held | 0.68 % | 0.35 % | 0.53 % | 0.20 % | 1.17 % | push, extracted core |
+
+A part calibrated at one end of the supply range and run at the other moves by the sum of the
+two departures, up to about twice the pushing figure above, since it calibrates at whatever
+supply it starts at.
 
 With VREF and VCM rising from zero with the supply, each through a first-order source of 0.4 us,
 the clock lies 0.20 % (−40 C) and 0.28 % (125 C) from its final frequency 2 us after the supply
@@ -268,10 +276,12 @@ alone.
 
 These come from the flow bench in the CI run (the stock OpenROAD flow at sky130hd), with each
 corner's Liberty loaded alone on the routed block and its extracted parasitics. ring_clk is timed
-at 185.6 MHz, probe_clk at 192 MHz and REFCLK at 10 MHz. The ring reaches 179.4 MHz with forced
-codes at ICODE 63 and COARSE high at ff_hot (top, extracted core), so the ring clock's constraint
-keeps only 3 % over it, not the 20 % of the plan; the calibration itself never sets COARSE at
-that corner. This is on the pending list (`ring_clk_margin`).
+at 185.6 MHz, probe_clk at 192 MHz and REFCLK at 10 MHz. With forced codes at ICODE 63 and
+COARSE high the ring reaches 179.4 MHz at ff_hot, 125 C (top, extracted core), and at −40 C it
+runs above the 185.6 MHz at which ring_clk is timed, so the logic is not timed for those forced
+codes there. The calibration itself never sets COARSE at ff_hot, and where the ring is fastest
+the logic is fast too (3.614 ns of setup slack at the fast timing corner). This is on the pending
+list (`ring_clk_margin`).
 
 ## Plots
 
